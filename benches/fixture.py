@@ -1,0 +1,138 @@
+"""Testbench pieces shared by the channel's benches"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["lakro_rchain", "lakro_intcore", "lakro_inpole", "lakro_leapfrog", "lakro_replica", "lakro_top"]
+PERIOD = 1 / 26e6
+VREF = 1.2
+VCM_IN = 0.5
+LOGIC_LINES = ["l_rst", "l_int", "l_chop", "l_strobe", "l_calen", "l_c0", "l_c1", "l_c2", "l_c3", "l_c4"]
+PAIR_DEVICE = "@m.xdut.xlf.xint1.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner that signoff gives, as a dict; every key must be there."""
+    wanted = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in wanted if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset (use 'signoff sim signoff/lakro.toml BENCH')")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "rscale": float(os.environ.get("SIGNOFF_RSCALE") or 1.0),
+        "vref_ohms": float(os.environ.get("SIGNOFF_VREF_OHMS") or 100.0),
+    }
+
+
+def rscale_override(header, rscale):
+    """A .param that scales res_high_po's sheet resistance, written after the kit's own."""
+    if rscale == 1.0:
+        return ""
+    for line in header.read_text().splitlines():
+        match = re.match(r"\.include\s+(\S*parameters_res_\w+\.spice)", line)
+        if match:
+            for card in Path(match[1]).read_text().splitlines():
+                found = re.match(r"\.param\s+(sw_sky130_fd_pr__res_high_po_rs)\s*=\s*(.*)", card)
+                if found:
+                    expression = found[2].replace("{", "(").replace("}", ")")
+                    return f".param {found[1]} = {{({expression})*{rscale}}}\n"
+    raise BenchError("the header loads no res_high_po sheet resistance to scale")
+
+
+def preamble(env, title):
+    """Title, corner, cells and the levels above them, in the same order for every deck."""
+    lines = [f"* {title}", f".include {env['header']}", rscale_override(env["header"], env["rscale"]).rstrip(),
+             f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'circuit' / (level + '.spice')}" for level in LEVELS]
+    return "\n".join(line for line in lines if line) + "\n"
+
+
+def surroundings(env, drive="quiet"):
+    """Supply, reference, driver and load around the channel; drive is quiet, ac, or a tone source."""
+    vdd = env["vdd"]
+    lines = [
+        "* Supply and reference",
+        f"vsup vdd 0 {vdd}",
+        f"vvref vref_src 0 {VREF}",
+        f"rvref vref_src vref {env['vref_ohms']} noisy=0",
+        "* Driver, 100 ohm a side",
+        f"vcmin cm_src 0 {VCM_IN}",
+    ]
+    if drive == "quiet":
+        lines += ["vinp inp_src cm_src 0", "vinn inn_src cm_src 0"]
+    else:
+        source = "dc 0 ac 1" if drive == "ac" else drive
+        lines += [f"vin vin 0 {source}", "einp inp_src cm_src vin 0 0.5", "einn inn_src cm_src vin 0 -0.5"]
+    lines += [
+        "rinp inp_src inp 100 noisy=0",
+        "rinn inn_src inn 100 noisy=0",
+        "* Next stage",
+        "cloadp outp 0 1p",
+        "cloadn outn 0 1p",
+        "rload outp outn 50k noisy=0",
+        "* Channel",
+        "xdut vdd 0 inp inn outp outn vref vcm " + " ".join(LOGIC_LINES) + " dec lakro_top",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def held_logic(vdd, levels):
+    """DC sources on the logic lines, for decks without the search."""
+    return "* Logic lines held\n" + "".join(f"v{name} {name} 0 {vdd * levels[name]}\n" for name in LOGIC_LINES)
+
+
+def code_levels(code, **others):
+    levels = {f"l_c{bit}": (code >> bit) & 1 for bit in range(5)}
+    return {"l_rst": 0, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 0} | levels | others
+
+
+def run_ngspice(folder, deck_name, text, minutes=20):
+    """Run one deck in the folder; any error line or a non-zero exit stops the bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck_name).write_text(text)
+    print(f"running {deck_name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck_name} ran past {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / (Path(deck_name).stem + ".log")).write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{deck_name} failed (exit {done.returncode}): {'; '.join(bad[:3]) or log[-500:]}")
+    return log
+
+
+def printed(log, name):
+    """A value that the deck printed as 'name = number'."""
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if not match:
+        raise BenchError(f"the deck printed no value of {name}")
+    return float(match[1])
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def main_guard(function):
+    try:
+        function()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Loop gain of every OTA in place in lakro_top"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUIT = ROOT / "circuit"
+
+# Each OTA: its label, the file and instance line of the level above, and its path in the top
+TARGETS = [
+    ("int1", "lakro_leapfrog", "xint1", "xdut.xlf.xint1"),
+    ("int2", "lakro_leapfrog", "xint2", "xdut.xlf.xint2"),
+    ("int3", "lakro_leapfrog", "xint3", "xdut.xlf.xint3"),
+    ("int4", "lakro_leapfrog", "xint4", "xdut.xlf.xint4"),
+    ("rep", "lakro_replica", "xint", "xdut.xrep.xint"),
+]
+
+# Series voltage and shunt current probes at both outputs, all zero at DC
+PROBE = """
+vprbp outp op dc 0 ac 0
+vprbn outn on dc 0 ac 0
+iprbp 0 op dc 0 ac 0
+iprbn 0 on dc 0 ac 0
+"""
+
+# Filtering state at code 12 with the replica held in reset, so every node has a DC path
+LOGIC = {"l_rst": 1, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 1,
+         "l_c0": 0, "l_c1": 0, "l_c2": 1, "l_c3": 1, "l_c4": 0}
+
+# Four excitations: differential and common mode, voltage and current
+RUNS = [("dmv", "v", -1), ("dmi", "i", -1), ("cmv", "v", 1), ("cmi", "i", 1)]
+
+
+class Failure(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise Failure(f"environment variable {', '.join(missing)} is not set")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise Failure(f"{path} does not exist")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return header.resolve(), netlist.resolve(), folder.resolve()
+
+
+def defined(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def probe_ota():
+    """The OTA with its output stage on the far side of the probe from every load.
+
+    The common-mode sense resistors and capacitors (outputs to node cms) stay on the load side,
+    so the common-mode loop runs through the probe as well as the differential one.
+    """
+    lines, sense = [], 0
+    for line in (CIRCUIT / "lakro_ota.spice").read_text().splitlines():
+        words = line.split()
+        if line.lower().startswith(".subckt") or line.lower().startswith(".ends"):
+            line = re.sub(r"\blakro_ota\b", "lakro_ota_probe", line)
+        elif words and words[0][0].lower() in "xrc" and "cms" in words and ({"outp", "outn"} & set(words)):
+            sense += 1
+        elif words and words[0][0].lower() in "xrcm":
+            line = " ".join({"outp": "op", "outn": "on"}.get(word, word) for word in words)
+        lines.append(line)
+        if line.lower().startswith(".subckt"):
+            lines.append(PROBE)
+    if sense != 4:
+        raise Failure(f"lakro_ota: found {sense} common-mode sense elements on node cms, expected 4")
+    return "\n".join(lines) + "\n"
+
+
+def probe_variant(label, parent, instance):
+    """The level above with one OTA probed, the probed integrator core and the probed OTA."""
+    core = (CIRCUIT / "lakro_intcore.spice").read_text()
+    core, count = re.subn(r"^(\s*xota\s.*?)\blakro_ota\b", r"\1lakro_ota_probe", core, flags=re.M | re.I)
+    if count != 1:
+        raise Failure(f"lakro_intcore: found {count} xota instances, expected 1")
+    core = re.sub(r"\blakro_intcore\b", "lakro_intcore_probe", core)
+
+    text = (CIRCUIT / f"{parent}.spice").read_text()
+    text, count = re.subn(rf"^(\s*{instance}\s.*?)\blakro_intcore\b", r"\1lakro_intcore_probe", text, flags=re.M | re.I)
+    if count != 1:
+        raise Failure(f"{parent}: found {count} instances {instance} of lakro_intcore, expected 1")
+    return f"* Probe variant for {label}\n{probe_ota()}\n{core}\n{text}\n"
+
+
+def deck(label, parent, path, header, netlist, folder):
+    # Include every circuit file whose cells the netlist does not already hold
+    known = defined(netlist.read_text())
+    includes = [f".include {header}", f".include {netlist}"]
+    for source in sorted(CIRCUIT.glob("*.spice")):
+        cells = defined(source.read_text())
+        if source.stem == parent:
+            includes.append(f".include {folder / f'probe_{label}.spice'}")
+        elif cells and not cells & known:
+            includes.append(f".include {source}")
+        elif cells - known:
+            raise Failure(f"{source.name} shares only some of its cells with the netlist")
+    ports = "vdd 0 inp inn outp outn vref vcm l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4 dec"
+    lines = [f"* LAKRO loop gain of {path}.xota", *includes, "",
+             "* Supply, reference and source", "vdd vdd 0 {vdd}", "vref vrefs 0 1.2", "rref vrefs vref 100",
+             "vin ins 0 {5*1.2/12}", "rinp ins inp 100", "rinn ins inn 100", "",
+             "* Output load", "rloadp outp outl 25k", "rloadn outn outl 25k", "vout outl 0 {5*1.2/12}",
+             "cloadp outp 0 1p", "cloadn outn 0 1p", "", "* Logic held at DC"]
+    lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in LOGIC.items()]
+    probe = f"{path}.xota"
+    mos = f"@m.{probe}.xmt.msky130_fd_pr__pfet_01v8_lvt"
+    vectors = f"v({probe}.op) v({probe}.on) v.{probe}.vprbp#branch v.{probe}.vprbn#branch"
+    lines += ["", f"xdut {ports} lakro_top", "", ".control", "op",
+              f"print {mos}[vds] {mos}[vdsat] {mos}[id] > op_{label}.txt"]
+    for run, kind, sign in RUNS:
+        lines += [f"alter @{kind}.{probe}.{kind}prbp[acmag] = 1",
+                  f"alter @{kind}.{probe}.{kind}prbn[acmag] = {sign}",
+                  "ac dec 40 1e3 5e9",
+                  f"wrdata {run}_{label}.txt {vectors}",
+                  f"alter @{kind}.{probe}.{kind}prbp[acmag] = 0",
+                  f"alter @{kind}.{probe}.{kind}prbn[acmag] = 0"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(label, folder):
+    done = subprocess.run(["ngspice", "-b", f"stab_{label}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    (folder / f"stab_{label}.log").write_text(done.stdout + done.stderr)
+    return done
+
+
+def load(folder, run, label):
+    path = folder / f"{run}_{label}.txt"
+    if not path.is_file():
+        raise Failure(f"{label}: ngspice wrote no {path.name}")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 12 or len(data) < 10:
+        raise Failure(f"{label}: {path.name} has an unexpected shape {data.shape}")
+    frequency = data[:, 0]
+    columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(4)]
+    return frequency, columns
+
+
+def loop_gain(folder, label, mode):
+    """Middlebrook's combination of the voltage and current injections."""
+    sign = -1 if mode == "dm" else 1
+    frequency, voltage = load(folder, f"{mode}v", label)
+    _, current = load(folder, f"{mode}i", label)
+    # The load side sits exactly one injected volt above each amplifier side
+    amp = voltage[0] + sign * voltage[1]
+    tv = -amp / (amp + 2)
+    into_load = -(current[2] + sign * current[3])
+    into_amp = 2 + current[2] + sign * current[3]
+    ti = into_amp / into_load
+    gain = (tv * ti - 1) / (tv + ti + 2)
+    if not np.all(np.isfinite(gain)):
+        raise Failure(f"{label}: the {mode} loop gain is not finite")
+    return frequency, gain
+
+
+def margins(frequency, gain, what):
+    """Unity frequency, the least phase margin over every downward crossing of 0 dB, and the gain margin."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    if magnitude[0] <= 0:
+        raise Failure(f"{what}: the loop gain is below 0 dB at {frequency[0]:.0f} Hz")
+    crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
+    if len(crossings) == 0:
+        raise Failure(f"{what}: the loop gain never crosses 0 dB")
+    results = []
+    for k in crossings:
+        share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        unity = np.exp(np.log(frequency[k]) + share * np.log(frequency[k + 1] / frequency[k]))
+        results.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), unity))
+    margin = min(results)[0]
+    unity = results[-1][1]
+
+    # Gain margin at the first fall through -180 degrees, if the sweep reaches it
+    below = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
+    if len(below) == 0:
+        return margin, unity, float("inf")
+    k = below[0]
+    share = (phase[k] + 180) / (phase[k] - phase[k + 1])
+    return margin, unity, -(magnitude[k] + share * (magnitude[k + 1] - magnitude[k]))
+
+
+def tail_margin(folder, label):
+    path = folder / f"op_{label}.txt"
+    values = dict(re.findall(r"\[(\w+)\]\s*=\s*(\S+)", path.read_text())) if path.is_file() else {}
+    if not {"vds", "vdsat", "id"} <= values.keys():
+        raise Failure(f"{label}: the operating point of the tail is missing")
+    vds, vdsat, current = (abs(float(values[key])) for key in ("vds", "vdsat", "id"))
+    if current < 1e-6:
+        raise Failure(f"{label}: the OTA tail carries {current * 1e6:.3f} uA, so the OTA is off")
+    return 1e3 * (vds - vdsat)
+
+
+def main():
+    header, netlist, folder = environment()
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    # Write one variant and one deck for each OTA
+    for label, parent, instance, path in TARGETS:
+        print(f"stab: writing the probe variant for {path}.xota", flush=True)
+        (folder / f"probe_{label}.spice").write_text(probe_variant(label, parent, instance))
+        (folder / f"stab_{label}.sp").write_text(deck(label, parent, path, header, netlist, folder))
+
+    # Run two decks at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip([t[0] for t in TARGETS], pool.map(lambda t: simulate(t[0], folder), TARGETS)))
+
+    figures, problems = {}, []
+    for label, parent, instance, path in TARGETS:
+        done = runs[label]
+        print(f"stab: {path}.xota finished with code {done.returncode}", flush=True)
+        log = done.stdout + done.stderr
+        if done.returncode != 0 or re.search(r"^\s*error|singular|timestep too small|no such vector", log, re.I | re.M):
+            problems.append(f"{label}: ngspice failed, see stab_{label}.log")
+            continue
+        try:
+            for mode, name in (("dm", "ota"), ("cm", "cmfb")):
+                frequency, gain = loop_gain(folder, label, mode)
+                margin, unity, gain_margin = margins(frequency, gain, f"{label} {name}")
+                figures[f"pm_{name}_{label}_deg"] = margin
+                figures[f"ugf_{name}_{label}_mhz"] = unity / 1e6
+                figures[f"gain_margin_{name}_{label}_db"] = gain_margin
+            figures[f"tail_margin_{label}_mv"] = tail_margin(folder, label)
+        except Failure as problem:
+            problems.append(str(problem))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    if problems:
+        for problem in problems:
+            print(f"stab: {problem}", file=sys.stderr)
+        sys.exit(1)
+    print(f"pm_ota_deg = {min(figures[f'pm_ota_{t[0]}_deg'] for t in TARGETS):.4g}")
+    print(f"pm_cmfb_deg = {min(figures[f'pm_cmfb_{t[0]}_deg'] for t in TARGETS):.4g}")
+    print(f"tail_margin_mv = {min(figures[f'tail_margin_{t[0]}_mv'] for t in TARGETS):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Failure as problem:
+        sys.exit(f"stab: {problem}")

@@ -1,0 +1,11 @@
+* LAKRO integrator core
+
+.subckt lakro_intcore vinp vinn voutp voutn d0 d1 d2 d3 d4 vcm ibias vdd vss
+
+xota vinp vinn voutp voutn vcm ibias vdd vss lakro_ota
+
+* Feedback banks, each output to the opposite input
+xbp voutn vinp d0 d1 d2 d3 d4 vss lakro_capbank
+xbn voutp vinn d0 d1 d2 d3 d4 vss lakro_capbank
+
+.ends lakro_intcore

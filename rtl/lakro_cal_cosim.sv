@@ -1,0 +1,31 @@
+// LAKRO calibration search for d_cosim
+
+module lakro_cal_cosim (
+    input  logic [2:0]  din,   // {cmp, rst_n, clk}
+    output logic [10:0] dout   // {done, code[4:0], cal_en, strobe, chop, rep_int, rep_rst}
+);
+
+  logic       rep_rst;
+  logic       rep_int;
+  logic       chop;
+  logic       strobe;
+  logic       cal_en;
+  logic [4:0] code;
+  logic       done;
+
+  lakro_cal search (
+      .clk    (din[0]),
+      .rst_n  (din[1]),
+      .cmp    (din[2]),
+      .rep_rst(rep_rst),
+      .rep_int(rep_int),
+      .chop   (chop),
+      .strobe (strobe),
+      .cal_en (cal_en),
+      .code   (code),
+      .done   (done)
+  );
+
+  assign dout = {done, code, cal_en, strobe, chop, rep_int, rep_rst};
+
+endmodule

@@ -1,0 +1,117 @@
+"""Comparator and ladder sizing"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gmid  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+PERIOD = 1 / 26e6
+VREF = 1.2
+VREF_SOURCE = 100.0
+TAP_HIGH, TAP_LOW = 0.80, 0.20
+LADDER_CURRENT = 50e-6
+REPLICA_RESISTOR = 7.6e3
+OFFSET_3SIGMA = 5e-3
+RESISTOR_WIDTH = 1.41
+SUM_WIDTH = 0.69
+
+
+def kit_resistor():
+    """Sheet and head resistance of res_high_po from the kit's own model."""
+    models = (KIT / "continuous/models_resistors.spice").read_text()
+    parameters = (KIT / "continuous/parameters_res_nom.spice").read_text()
+    sheet = float(re.search(r"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{([0-9.]+)", parameters).group(1))
+    block = models[models.index(".subckt  sky130_fd_pr__res_high_po "):]
+    head = float(re.search(r"rhead_ps\s*=\s*([0-9.]+)", block).group(1))
+    length_extra = float(re.search(r"leff\s*=\s*\{l\+([0-9.]+)\}", block).group(1))
+    head_width_extra = float(re.search(r"w\s*=\s*\{weff\+([0-9.]+)\}", block).group(1))
+    return sheet, head, length_extra, head_width_extra
+
+
+def kit_mismatch(device):
+    """Threshold mismatch coefficient of one device in V um, from the kit's mismatch models."""
+    text = (KIT / "continuous/models_global.spice").read_text()
+    return float(re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", text).group(1))
+
+
+def poly_capacitance():
+    """Poly-to-substrate capacitance per um2 that the kit puts at both ends of a poly resistor."""
+    models = (KIT / "continuous/models_capacitors.spice").read_text()
+    return float(re.search(r"crpf_precision\s*=\s*([0-9.eE+-]+)", models).group(1)) * 1e-12
+
+
+def resistor_length(resistance, width=RESISTOR_WIDTH):
+    """Drawn length in um for a res_high_po of this width, one head included as the kit models it."""
+    sheet, head, length_extra, head_width_extra = kit_resistor()
+    width_effective = width - 0.001
+    body = resistance - head / (width_effective + head_width_extra)
+    return round(body * width_effective / sheet - length_extra, 2)
+
+
+def main():
+    sheet, head, _, head_width_extra = kit_resistor()
+    print(f"res_high_po from the kit: {sheet:.1f} ohm/sq, head {head / (RESISTOR_WIDTH + head_width_extra):.0f} ohm "
+          f"at w = {RESISTOR_WIDTH} um")
+
+    # Input pair area against the kit's mismatch
+    # The kit draws each device on its own, so the pair's difference has sqrt(2) times its sigma.
+    pfet = gmid.Table("pfet_01v8_lvt")
+    pair_avt = math.sqrt(2) * kit_mismatch("pfet_01v8_lvt")
+    area_min = (3 * pair_avt / OFFSET_3SIGMA) ** 2
+    length, fingers, finger_width = 0.5, 4, 6.0
+    width = fingers * finger_width
+    sigma = pair_avt / math.sqrt(width * length)
+    print(f"input pair: kit mismatch {pair_avt * 1e3:.1f} mV um for the pair, {area_min:.0f} um2 needed for "
+          f"3 sigma of {OFFSET_3SIGMA * 1e3:.0f} mV")
+    print(f"  chosen {width:g}/{length:g} um ({width * length:.1f} um2) for the sum settling: sigma "
+          f"{sigma * 1e3:.1f} mV, 3 sigma {3 * sigma * 1e3:.1f} mV, which misses the target")
+
+    # Gate load on each resistive sum
+    point = pfet.at(length, 10)
+    gate_per_um = 10 * point["id_w"] / (2 * math.pi * point["ft"])
+    gate = gate_per_um * width
+    print(f"input pair gate capacitance about {gate * 1e15:.0f} fF at gm/ID 10 (Vsg {point['vgs']:.2f} V)")
+
+    # Sum resistors settle in an eighth of the half period between integration and strobe
+    # Each sum node sees the pair, the wire and half the poly capacitance of its two resistors.
+    wire = 5e-15
+    sum_resistor = None
+    for candidate in (100e3, 75e3, 50e3, 30e3):
+        length_sum = resistor_length(candidate, SUM_WIDTH)
+        poly = poly_capacitance() * SUM_WIDTH * (length_sum + 2.08)
+        tau = candidate / 2 * (gate + wire + poly)
+        if tau <= PERIOD / 2 / 8:
+            sum_resistor = candidate
+            break
+        print(f"  {candidate / 1e3:.0f} kohm sums: tau {tau * 1e9:.1f} ns is too slow")
+    if sum_resistor is None:
+        sys.exit("no sum resistor settles in time")
+    print(f"sum resistors: {sum_resistor / 1e3:.0f} kohm, drawn w = {SUM_WIDTH} l = {length_sum:.2f} um, "
+          f"{poly * 1e15:.1f} fF of poly per sum node, tau {tau * 1e9:.1f} ns "
+          f"({PERIOD / 2 / tau:.1f} tau from the end of integration to the strobe)")
+
+    # Ladder under its load at the strobe: 2 R_rep and the comparator path between the taps
+    source_drop = VREF_SOURCE * LADDER_CURRENT
+    top = (VREF - source_drop - TAP_HIGH) / LADDER_CURRENT
+    bottom = TAP_LOW / LADDER_CURRENT
+    # Both sum pairs hang on each tap, so each tap carries (tap - VCM) / R_sum in every phase.
+    replica_current = (TAP_HIGH - TAP_LOW) / (2 * REPLICA_RESISTOR)
+    comparator_current = (TAP_HIGH - (TAP_HIGH + TAP_LOW) / 2) / sum_resistor
+    middle = (TAP_HIGH - TAP_LOW) / (LADDER_CURRENT - replica_current - comparator_current)
+    print(f"ladder: replica draws {replica_current * 1e6:.1f} uA, comparator {comparator_current * 1e6:.1f} uA, "
+          f"string middle {(LADDER_CURRENT - replica_current - comparator_current) * 1e6:.1f} uA")
+    for name, value in (("top", top), ("middle half", middle / 2), ("bottom", bottom)):
+        print(f"  {name}: {value / 1e3:.2f} kohm, drawn w = {RESISTOR_WIDTH} l = {resistor_length(value):.2f} um")
+
+    # Decoupling of vcm
+    side = 45.0
+    print(f"vcm decoupling: cap_mim_m3_1 {side:g} x {side:g} um, about {2e-15 * (side - 0.15) ** 2 * 1e12:.1f} pF")
+
+
+if __name__ == "__main__":
+    main()

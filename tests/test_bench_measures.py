@@ -1,0 +1,98 @@
+"""Settling and loop-gain measurements against known answers"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import stab  # noqa: E402
+import startup  # noqa: E402
+
+
+def exponential(tau=1e-6, start=2e-6, final=10e-6, stop=20e-6, points=4001):
+    time = np.linspace(0, stop, points)
+    value = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, value
+
+
+def test_settle_time_of_an_exponential():
+    print("10% settling of a 1 us exponential takes ln(10) us")
+    time, value = exponential()
+    assert startup.settle_time(time, value, 2e-6, 0.1) == pytest.approx(math.log(10) * 1e-6, rel=0.01)
+    assert startup.settle_time(time, value, 2e-6, 0.01) == pytest.approx(math.log(100) * 1e-6, rel=0.01)
+
+
+def test_settle_time_scales_with_tau():
+    time, value = exponential(tau=2e-6, stop=40e-6, points=8001)
+    assert startup.settle_time(time, value, 2e-6, 0.1) == pytest.approx(2 * math.log(10) * 1e-6, rel=0.01)
+
+
+def test_settle_time_of_a_falling_record():
+    time, value = exponential()
+    falling = 20e-6 - value
+    assert startup.settle_time(time, falling, 2e-6, 0.01, final=10e-6) == pytest.approx(math.log(100) * 1e-6, rel=0.02)
+
+
+def test_settle_time_errors():
+    time, value = exponential()
+    with pytest.raises(startup.Failure):
+        startup.settle_time(time, np.where(time > 5e-6, np.nan, value), 2e-6, 0.1)
+    with pytest.raises(startup.Failure):
+        startup.settle_time(time[:3], value[:3], 0.0, 0.1)
+    with pytest.raises(startup.Failure):
+        startup.settle_time(time, value, 30e-6, 0.1)
+    with pytest.raises(startup.Failure):
+        startup.settle_time(time, value, 2e-6, 0.1, final=0.0)
+    # Still outside the band at the end of the record
+    with pytest.raises(startup.Failure):
+        startup.settle_time(time, value, 2e-6, 0.1, final=20e-6)
+
+
+def test_band_time_around_a_target():
+    time, value = exponential(final=1.0)
+    assert startup.band_time(time, value, 2e-6, 0.1, 1.0) == pytest.approx(math.log(10) * 1e-6, rel=0.01)
+    assert startup.band_time(time, value, 2e-6, 0.1, 2.0) == float("inf")
+    with pytest.raises(startup.Failure):
+        startup.band_time(time[:2], value[:2], 0.0, 0.1, 1.0)
+
+
+def two_pole_loop(dc=1000.0, first=1e4, second=100e6):
+    frequency = np.logspace(2, 10, 2001)
+    s = 1j * frequency
+    return frequency, dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_margins_of_a_two_pole_loop():
+    print("phase margin of a two-pole loop against its closed form")
+    frequency, gain = two_pole_loop()
+    margin, unity, gain_margin = stab.margins(frequency, gain, "two poles")
+    # |T| = 1 where (f/f1)^2 (1 + (f/f2)^2) = dc^2, near f = dc f1 = 10 MHz
+    x = np.sqrt((-1 + np.sqrt(1 + 4 * (1000.0 * 1e4 / 100e6) ** 2 * 1)) / 2) * 100e6
+    expected = 180 - math.degrees(math.atan(x / 1e4) + math.atan(x / 100e6))
+    assert unity == pytest.approx(x, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert gain_margin == float("inf")
+
+
+def test_margins_pick_the_least_crossing_in_either_order():
+    frequency = np.logspace(6, 9, 7)
+    magnitude = np.array([10.0, 0.5, 2.0, 0.1, 0.05, 0.02, 0.01])
+    for first, second in ((-130.0, -150.0), (-150.0, -130.0)):
+        phase = np.array([first, first, second, second, second, second, second])
+        gain = magnitude * np.exp(1j * np.radians(phase))
+        margin, _, _ = stab.margins(frequency, gain, "two crossings")
+        assert margin == pytest.approx(30.0, abs=0.01)
+
+
+def test_margins_errors():
+    frequency, gain = two_pole_loop()
+    with pytest.raises(stab.Failure):
+        stab.margins(frequency, gain / 1e6, "below 0 dB")
+    with pytest.raises(stab.Failure):
+        stab.margins(frequency[:100], gain[:100], "never crosses")
+    with pytest.raises(stab.Failure):
+        stab.margins(frequency, np.full_like(gain, np.nan), "garbled")
