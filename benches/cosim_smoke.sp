@@ -40,8 +40,9 @@ brep rep 0 v={v(charge) * 1p / ((28 + v(code)) * cu)}
 bresidue residue 0 v={(1 - 2 * v(l_chop) / vdd) * (v(rep) - 0.6) + offset_mv * 1m}
 
 * Comparator stand-in, held by a latch while strobe is low
-acmp_in [residue l_strobe] [residue_d strobe_d] cmp_in
+acmp_in [residue] [residue_d] cmp_in
 .model cmp_in adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+astrobe_in [l_strobe] [strobe_d] strobe_in
 .model strobe_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 alatch residue_d strobe_d null null dec_d dec_n latch
 .model latch d_dlatch(data_delay=200p enable_delay=200p set_delay=200p reset_delay=200p
@@ -55,7 +56,6 @@ adec [dec_d] [dec] dec_out
 .control
 save clk rst_n done l_c0 l_c1 l_c2 l_c3 l_c4 l_strobe l_chop l_int l_rst l_calen dec rep code
 set period = 38.4615e-9
-set clock_start = 5e-9
 run
 
 * Count clock edges from release to done

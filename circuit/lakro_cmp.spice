@@ -5,15 +5,15 @@
 * Resistive sums, one pair for each chop state
 * The sums carry no switch, so their ratio does not follow a switch resistance that moves with
 * the tap voltage. Each tap then sinks or sources (tap - replica common mode) / 75 kohm in every
-* phase. 75 kohm at 0.69 um settles the latch gates within 2.4 ns.
-xsum_ap_rep repp sum_ap vss sky130_fd_pr__res_high_po w=0.69 l=157.89
-xsum_ap_thr thl sum_ap vss sky130_fd_pr__res_high_po w=0.69 l=157.89
-xsum_an_rep repn sum_an vss sky130_fd_pr__res_high_po w=0.69 l=157.89
-xsum_an_thr thh sum_an vss sky130_fd_pr__res_high_po w=0.69 l=157.89
-xsum_bp_rep repp sum_bp vss sky130_fd_pr__res_high_po w=0.69 l=157.89
-xsum_bp_thr thh sum_bp vss sky130_fd_pr__res_high_po w=0.69 l=157.89
-xsum_bn_rep repn sum_bn vss sky130_fd_pr__res_high_po w=0.69 l=157.89
-xsum_bn_thr thl sum_bn vss sky130_fd_pr__res_high_po w=0.69 l=157.89
+* phase. At 75 kohm the sums settle to 0.4 mV of the replica ramp by the strobe.
+xsum_ap_rep repp sum_ap vss sky130_fd_pr__res_high_po w=1.41 l=323.95
+xsum_ap_thr thl sum_ap vss sky130_fd_pr__res_high_po w=1.41 l=323.95
+xsum_an_rep repn sum_an vss sky130_fd_pr__res_high_po w=1.41 l=323.95
+xsum_an_thr thh sum_an vss sky130_fd_pr__res_high_po w=1.41 l=323.95
+xsum_bp_rep repp sum_bp vss sky130_fd_pr__res_high_po w=1.41 l=323.95
+xsum_bp_thr thh sum_bp vss sky130_fd_pr__res_high_po w=1.41 l=323.95
+xsum_bn_rep repn sum_bn vss sky130_fd_pr__res_high_po w=1.41 l=323.95
+xsum_bn_thr thl sum_bn vss sky130_fd_pr__res_high_po w=1.41 l=323.95
 
 * Chop select at the latch gates
 xselect_ap_n sum_ap chopb sp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -18,7 +18,6 @@ LADDER_CURRENT = 50e-6
 REPLICA_RESISTOR = 7.6e3
 OFFSET_3SIGMA = 5e-3
 RESISTOR_WIDTH = 1.41
-SUM_WIDTH = 0.69
 
 
 def kit_resistor():
@@ -37,6 +36,12 @@ def kit_mismatch(device):
     """Threshold mismatch coefficient of one device in V um, from the kit's mismatch models."""
     text = (KIT / "continuous/models_global.spice").read_text()
     return float(re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([0-9.eE+-]+)", text).group(1))
+
+
+def kit_resistor_mismatch():
+    """Relative mismatch of res_high_po times sqrt(area in um2), from the kit's mismatch models."""
+    text = (KIT / "continuous/models_global.spice").read_text()
+    return float(re.search(r"sw_mm_sky130_fd_pr__res_high_po\s*=\s*([0-9.eE+-]+)", text).group(1))
 
 
 def poly_capacitance():
@@ -77,23 +82,33 @@ def main():
     gate = gate_per_um * width
     print(f"input pair gate capacitance about {gate * 1e15:.0f} fF at gm/ID 10 (Vsg {point['vgs']:.2f} V)")
 
-    # Sum resistors settle in an eighth of the half period between integration and strobe
-    # Each sum node sees the pair, the wire and half the poly capacitance of its two resistors.
+    # Sum resistors: the widest and largest that settle behind the replica's ramp
+    # Each sum node sees the pair, the wire and half the poly capacitance of its two resistors. The
+    # sums lag the ramp by tau, and what is left of that lag at the strobe, half a period later,
+    # must stay under 0.5 mV of the 0.6 V threshold.
     wire = 5e-15
-    sum_resistor = None
-    for candidate in (100e3, 75e3, 50e3, 30e3):
-        length_sum = resistor_length(candidate, SUM_WIDTH)
-        poly = poly_capacitance() * SUM_WIDTH * (length_sum + 2.08)
-        tau = candidate / 2 * (gate + wire + poly)
-        if tau <= PERIOD / 2 / 8:
-            sum_resistor = candidate
+    slope = (TAP_HIGH - TAP_LOW) / PERIOD
+    choice = None
+    for sum_width in (1.41, 1.0, 0.69):
+        for candidate in (100e3, 75e3, 50e3):
+            length_sum = resistor_length(candidate, sum_width)
+            poly = poly_capacitance() * sum_width * (length_sum + 2.08)
+            tau = candidate / 2 * (gate + wire + poly)
+            lag = tau * slope * math.exp(-PERIOD / 2 / tau)
+            if lag <= 0.5e-3:
+                choice = (sum_width, candidate, length_sum, poly, tau, lag)
+                break
+            print(f"  {candidate / 1e3:.0f} kohm at w = {sum_width}: tau {tau * 1e9:.1f} ns leaves "
+                  f"{lag * 1e3:.2f} mV at the strobe")
+        if choice:
             break
-        print(f"  {candidate / 1e3:.0f} kohm sums: tau {tau * 1e9:.1f} ns is too slow")
-    if sum_resistor is None:
+    if choice is None:
         sys.exit("no sum resistor settles in time")
-    print(f"sum resistors: {sum_resistor / 1e3:.0f} kohm, drawn w = {SUM_WIDTH} l = {length_sum:.2f} um, "
-          f"{poly * 1e15:.1f} fF of poly per sum node, tau {tau * 1e9:.1f} ns "
-          f"({PERIOD / 2 / tau:.1f} tau from the end of integration to the strobe)")
+    sum_width, sum_resistor, length_sum, poly, tau, lag = choice
+    mismatch = kit_resistor_mismatch() / math.sqrt(sum_width * length_sum)
+    print(f"sum resistors: {sum_resistor / 1e3:.0f} kohm, drawn w = {sum_width} l = {length_sum:.2f} um, "
+          f"{poly * 1e15:.0f} fF of poly per sum node, tau {tau * 1e9:.1f} ns, {lag * 1e3:.2f} mV left at "
+          f"the strobe, mismatch {mismatch * 100:.2f}% per resistor")
 
     # Ladder under its load at the strobe: 2 R_rep and the comparator path between the taps
     source_drop = VREF_SOURCE * LADDER_CURRENT
