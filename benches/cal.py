@@ -13,13 +13,18 @@ RELEASE = 100e-9
 CYCLES = 64 + 16
 COSIM = fixture.ROOT / "build" / "rtl" / "lakro_cal_cosim.so"
 WAVES = ["v(rst_n)", "v(done)", "v(l_c0)", "v(l_c1)", "v(l_c2)", "v(l_c3)", "v(l_c4)", "v(l_strobe)", "v(l_chop)",
-         "v(l_rst)", "v(l_int)", "v(l_calen)", "v(dec)", "v(clk)", "v(xdut.repp)", "v(xdut.repn)", "i(vsup)", "i(vvref)"]
+         "v(l_rst)", "v(l_int)", "v(l_calen)", "v(dec)", "v(clk)", "v(xdut.repp)", "v(xdut.repn)", "v(xdut.thh)", "v(xdut.thl)", "i(vsup)", "i(vvref)"]
 
 
-def logic(vdd):
+def logic(vdd, folder):
     """Search logic in d_cosim, with bridges at the logic's own edges."""
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing: run 'make cosim' first")
+
+    # Link the library into the run folder, because ngspice may lower the case of a path in the deck
+    link = folder / "lakro_cal_cosim.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
     outputs = "done l_c4 l_c3 l_c2 l_c1 l_c0 l_calen l_strobe l_chop l_int l_rst"
     digital = " ".join(f"cal_{name}" for name in outputs.split())
     return f"""* Clock and reset through 50 ohm
@@ -33,7 +38,7 @@ crst rst_n 0 50f
 acal_in [clk rst_n dec] [cal_clk cal_rst_n cal_cmp] lakro_cal_in
 .model lakro_cal_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 acal [cal_cmp cal_rst_n cal_clk] [{digital}] lakro_cal
-.model lakro_cal d_cosim(simulation="{COSIM}" delay=100p)
+.model lakro_cal d_cosim(simulation="./lakro_cal_cosim.so" delay=100p)
 acal_out [{digital}] [{outputs}] lakro_cal_out
 .model lakro_cal_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=100p t_fall=100p)
 """
@@ -41,7 +46,7 @@ acal_out [{digital}] [{outputs}] lakro_cal_out
 
 def transient(env):
     vdd, stop = env["vdd"], RELEASE + CYCLES * PERIOD
-    deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env) + logic(vdd)
+    deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env) + logic(vdd, env["folder"])
     deck += f""".control
 save {' '.join(WAVES)}
 op
@@ -84,11 +89,15 @@ def search_result(env, time, waves):
     strobes = crossings(time, waves["v(l_strobe)"], half)
     if len(strobes) != 10:
         raise BenchError(f"{len(strobes)} strobes, 10 expected")
-    passes, drift = [0, 0], 0.0
+    passes, drift, trials = [0, 0], 0.0, []
     residue = waves["v(xdut.repp)"] - waves["v(xdut.repn)"]
+    threshold = waves["v(xdut.thh)"] - waves["v(xdut.thl)"]
     for k, strobe in enumerate(strobes):
         register = clocks[clocks > strobe][0]
         keep = (at(time, waves["v(dec)"], register - 0.2e-9) > half) != (at(time, waves["v(l_chop)"], strobe) > half)
+        trial = sum(int(at(time, waves[f"v(l_c{bit})"], strobe) > half) << bit for bit in range(5))
+        if k < 5:
+            trials.append((trial, at(time, residue, strobe), at(time, threshold, strobe)))
         passes[k // 5] |= int(keep) << (4 - k % 5)
         drift = max(drift, abs(at(time, residue, register - 0.2e-9) - at(time, residue, strobe)))
 
@@ -99,8 +108,26 @@ def search_result(env, time, waves):
     supply = -np.trapezoid(waves["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
     reference = -np.trapezoid(waves["i(vvref)"][window], time[window]) / (time[window][-1] - time[window][0])
     power = env["vdd"] * supply + fixture.VREF * reference
-    return {"code": code, "pass1_code": passes[0], "pass2_code": passes[1], "done_cycles": done_cycles,
-            "strobe_drift_mv": drift * 1e3, "power_mw": power * 1e3}
+    values = {"code": code, "pass1_code": passes[0], "pass2_code": passes[1], "done_cycles": done_cycles,
+              "strobe_drift_mv": drift * 1e3, "power_mw": power * 1e3}
+    trip = trip_code(trials)
+    if trip is None:
+        print("no two trials of the first pass bracket the threshold, so the trip code is not interpolated")
+    else:
+        values["trip_code"] = trip
+    return values
+
+
+def trip_code(trials):
+    """Code at which the first pass's residue meets the threshold, with the residue taken as 1/C(code)."""
+    above = [(code, r / t) for code, r, t in trials if r > t]
+    below = [(code, r / t) for code, r, t in trials if r <= t]
+    if not above or not below:
+        return None
+    (c0, q0), (c1, q1) = max(above), min(below)
+    # (28 + code) is proportional to 1 / residue, so 1 / ratio is linear in the code
+    y0, y1 = 1 / q0, 1 / q1
+    return c0 + (c1 - c0) * (1 - y0) / (y1 - y0)
 
 
 def response(env, code):

@@ -13,10 +13,10 @@ xdut l l l l l l l l l l rep_rst rep_rstb rep_int rep_intb chop chopb strobe str
 * phase line loads
 crep_rst rep_rst 0 60f
 crep_rstb rep_rstb 0 60f
-crep_int rep_int 0 60f
-crep_intb rep_intb 0 60f
-cchop chop 0 80f
-cchopb chopb 0 80f
+crep_int rep_int 0 260f
+crep_intb rep_intb 0 260f
+cchop chop 0 500f
+cchopb chopb 0 500f
 cstrobe strobe 0 40f
 cstrobeb strobeb 0 40f
 ccal_en cal_en 0 20f

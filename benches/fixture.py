@@ -36,6 +36,21 @@ def environment():
     }
 
 
+def signoff_paths():
+    """Header, cell netlist and run folder that signoff gives a command bench, each checked."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment variable {', '.join(missing)} is not set")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return header.resolve(), netlist.resolve(), folder.resolve()
+
+
 def rscale_override(header, rscale):
     """A .param that scales res_high_po's sheet resistance, written after the kit's own."""
     if rscale == 1.0:

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+import fixture
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
 UPPER = ["lakro_runit", "lakro_rchain", "lakro_intcore", "lakro_inpole", "lakro_leapfrog", "lakro_replica", "lakro_top"]
@@ -88,17 +90,10 @@ def steady(time, value, span, tolerance):
 # Decks
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise Failure(f"environment variable {', '.join(missing)} is not set")
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise Failure(f"{path} does not exist")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    return header.resolve(), netlist.resolve(), folder.resolve()
+    try:
+        return fixture.signoff_paths()
+    except fixture.BenchError as error:
+        raise Failure(str(error)) from None
 
 
 def supply_level(header):

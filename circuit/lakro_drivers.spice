@@ -1,7 +1,7 @@
 * LAKRO drivers
 
 * complementary pair with aligned crossover
-.subckt lakro_drivers_pair in out outb vdd vss
+.subckt lakro_drivers_pair in out outb vdd vss drive=1 stage=1
 
 * split into true and complement
 xntg a vdd in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate delay matches xn0
@@ -22,20 +22,21 @@ xnk1c b bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 
 xpk1c b bb vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * second gain stage
-xn2t c b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp2t c b vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.88 as=1.88 pd=13.6 ps=13.6
-xn2c cb bb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xp2c cb bb vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.88 as=1.88 pd=13.6 ps=13.6
-xnk2t cb c vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpk2t cb c vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xnk2c c cb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xpk2c c cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xn2t c b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={stage}
+xp2t c b vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.88 as=1.88 pd=13.6 ps=13.6 m={stage}
+xn2c cb bb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m={stage}
+xp2c cb bb vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 ad=1.88 as=1.88 pd=13.6 ps=13.6 m={stage}
+xnk2t cb c vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 m={stage}
+xpk2t cb c vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m={stage}
+xnk2c c cb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 m={stage}
+xpk2c c cb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m={stage}
 
 * output stage
-xn3t out cb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=13.2 ps=13.2 $ about 100 ps edges into 80 fF
-xp3t out cb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=33.2 ps=33.2
-xn3c outb c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=13.2 ps=13.2
-xp3c outb c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=33.2 ps=33.2
+* drive and stage scale the last two stages for the heavier phase lines.
+xn3t out cb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=13.2 ps=13.2 m={drive} $ about 100 ps edges into 80 fF
+xp3t out cb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=33.2 ps=33.2 m={drive}
+xn3c outb c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=13.2 ps=13.2 m={drive}
+xp3c outb c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=33.2 ps=33.2 m={drive}
 
 .ends lakro_drivers_pair
 
@@ -44,8 +45,8 @@ xp3c outb c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=
 
 * phase lines
 xrep_rst l_rst rep_rst rep_rstb vdd vss lakro_drivers_pair
-xrep_int l_int rep_int rep_intb vdd vss lakro_drivers_pair
-xchop l_chop chop chopb vdd vss lakro_drivers_pair
+xrep_int l_int rep_int rep_intb vdd vss lakro_drivers_pair drive=4 stage=2 $ wide steering switches, about 0.26 pF a line
+xchop l_chop chop chopb vdd vss lakro_drivers_pair drive=7 stage=2.5 $ wide chop switches, about 0.5 pF a line
 xstrobe l_strobe strobe strobeb vdd vss lakro_drivers_pair
 xcal_en l_calen cal_en cal_enb vdd vss lakro_drivers_pair
 

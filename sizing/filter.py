@@ -196,7 +196,8 @@ def rounding_search(t, peaks, r_in1_nominal):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--gbw", type=float, default=150e6, help="OTA loop unity frequency in Hz, from its simulation")
+    parser.add_argument("--gbw", type=float, default=170e6,
+                        help="OTA loop unity frequency in Hz, from the stability bench at tt (168 to 205 MHz in place)")
     parser.add_argument("--dc-gain", type=float, default=3000.0, help="OTA DC gain, from its simulation")
     options = parser.parse_args()
 

@@ -96,3 +96,30 @@ def test_margins_errors():
         stab.margins(frequency[:100], gain[:100], "never crosses")
     with pytest.raises(stab.Failure):
         stab.margins(frequency, np.full_like(gain, np.nan), "garbled")
+
+
+def replica_trials(codes, trip=12.5, threshold=0.6):
+    return [(code, threshold * (28 + trip) / (28 + code), threshold) for code in codes]
+
+
+def test_trip_code_of_an_ideal_replica():
+    import cal
+
+    print("trip code of an ideal replica from the first pass's trials")
+    assert cal.trip_code(replica_trials([16, 8, 12, 14, 13])) == pytest.approx(12.5, abs=1e-9)
+    assert cal.trip_code(replica_trials([16, 8, 4, 2, 3], trip=3.7)) == pytest.approx(3.7, abs=1e-9)
+
+
+def test_trip_code_in_either_order():
+    import cal
+
+    trials = replica_trials([16, 8, 12, 14, 13], trip=12.8)
+    assert cal.trip_code(trials) == pytest.approx(12.8, abs=1e-9)
+    assert cal.trip_code(trials[::-1]) == pytest.approx(12.8, abs=1e-9)
+
+
+def test_trip_code_needs_a_bracket():
+    import cal
+
+    assert cal.trip_code(replica_trials([16, 24, 28, 30, 31], trip=0.5)) is None
+    assert cal.trip_code([]) is None

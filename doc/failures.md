@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a block that did not work when it was first simulated, why, and what changed.
+
+## Channel
+
+- **Replica resistor from the bandwidth formula.** R_rep of 7 units, from T / C(12.5) less the 2.8% charge shortfall of a 150 MHz one-pole OTA, calibrated to code 10 at tt and a corner of 2.10 MHz. The transistor replica ends 4.7% short, not 2.8%, because the chop and steering switches and the bank's parasitics add to the OTA's lag. R_rep is now 6 2/3 units, set from the replica's own transient at codes 12 and 13, and tt calibrates to code 12.
+- **Switches in series with R_rep.** With 10 um chop and 5 um steering gates the calibrated corner ran from 2.048 MHz at slow_cold to 1.933 MHz at fast_hot. The gates' on-resistance, about 260 ohm at tt or 3.6% of R_rep, follows the corner while the leapfrog has no such switch, so the replica and the filter stopped tracking. The gates are four times wider, their drivers have a stronger last stage, and R_rep went back to 7 units. The corner now runs from 1.971 to 2.048 MHz.
+- **Noise of the first leapfrog.** With equal peak swing at every node the passband gain was -1.0 dB and the noise 121.5 uVrms at tt, over the 120 uVrms limit. The leapfrog's resistors gave three quarters of it, mostly those of integrators 2 to 4. Integrator 1 now peaks at 0.56 of the output, which raises the gain ahead of the later integrators to +4.6 dB, and the noise is 75 uVrms.
+- **Resistor chains in the unit cell file.** The composite resistors (half, 2, 4 ... 64 units) were first kept beside the unit in its cell file, and the whole-channel decks failed with unknown subcircuits because only the listed cell is taken from that file. They now live in a level of their own, `lakro_rchain`.
+
+## OTA
+
+- **Injection-only CMFB with fixed loads.** The operating point latched with the outputs at 1.56 V at tt, because the largest injection only equalled the loads less the pair current. The sense side of the CMFB now sets the first-stage loads.
+- **nfet_01v8 output stage.** Its Vgs of 0.74 V left the input pair in triode at fast_hot (Vds 0.09 V) and the output common mode 73 mV low. The output stage is nfet_01v8_lvt at gm/ID 14, with a low-gm/ID CMFB pair.
+- **Load mirror at L = 2.** Its pole near 32 MHz sat at the common-mode crossover, for 28 to 38 degrees of CM phase margin. The CMFB current went to 80 uA (ratio 4.1) with L = 1 loads.
+- **Probe at the OTA ports.** It never broke the loop inside the OTA and read -42 dB of CM loop gain. The stability bench now moves the sense elements to the load side of the probe.
+- **mult in an instance expression.** `mult={7*mult}` on an instance line reads that instance's own mult, which gave seven times the capacitance. The bank passes the count through `.param copies={mult}`.
+- **Slow-path CMFB for noise.** Large quiet loads behind a 250 kohm RC gave 4.9 nV/rtHz and a 63 kHz 1/f corner, but oscillated rail to rail at slow_cold start-up with a period of about 1.6 us. Abandoned.
+- **Replica-tracking loads.** Extra pair fingers feeding the load diode left a stable state with the outputs at 0 V at fast_hot. Abandoned.
+- **Split fixed and controlled loads.** Up to 22 mV of common-mode offset, so the slow_cold start-up missed its 20 mV window. Abandoned.
+- **Replica OTA after cal_en.** An intermediate OTA latched with its outputs at 10 mV for about 1.1 us after its bias came back, with the reset switches tying its outputs to its inputs, so the replica settled in 32 to 46 cycles against the 16-cycle wait. The OTA whose sense side sets the loads recovers in 2 to 5 cycles.
+
+## Comparator and ladder
+
+- **Pin order of the first transmission gates.** They were wired d-s-g-b and the chop pin drew 267 uA. Found in the operating point and fixed.
+- **Switches inside the sums.** Their resistance near 0.8 V moves steeply with voltage, so the trip moved 3.3 mV for 20 mV of replica common mode (the review asks for less than 1 mV). Two switch-free pairs of sums are now selected at the latch gates, and the shift is 0.5 mV.
+- **Sum settling.** 100 kohm sums at w = 1.41 um settled with a 5 ns time constant, because the kit adds 65 fF of poly capacitance per node. They are 75 kohm now.
+- **Narrow sums.** At w = 0.69 um the residue left by the chop was 1.9 mV sigma over 8 seeds. Widening to 1.41 um brought it to 1.1 mV.
+- **Latch pair offset.** The kit's pfet_01v8_lvt matching is 10.9 mV um per device, not the 5 mV um assumed, so the 3 sigma offset is 13 mV against the 5 mV target. The chop cancels it to first order. Still open, see the rounded mean below.
+
+## Logic
+
+- **vlnggen output name.** vlnggen names its library after a `.v` source, so `.sv` sources gave a hidden file called `.so`. The Makefile renames it.
+- **Silent d_cosim load failure.** A library that does not load lets the run go on with zero outputs. The whole-channel bench fails when done never rises or the strobe count is wrong.
+- **Rounded mean of two rounded codes.** With the measured latch offset of about half a code step, 286 of 800 offset cases of the logic bench land more than half a step from the ideal code. Still open: two fractional bits in each pass would fix it.
+
+## Bias and drivers
+
+- **Bias resistor.** The square-law estimate ignored the body effect on the wide device, and the first resistor gave 7.9 uA. It is trimmed to l = 27.6 um for 10.0 uA at tt, and the sizing script scales the Vgs difference by 0.83.
+- **Code-line drivers.** With P/N of 2.6, slow_cold gave a 0.99 ns rise on d3 and 114 ps of rise-fall mismatch. P/N of 3 with wider stages gives 0.58 ns and 34 ps.
+- **Replica bias line.** 10 uA pulling the line down from vdd took about 16 cycles at slow_cold. A boost that stops once a copy of the OTA's diode conducts brings it to 9 cycles.
+
+## Testbenches
+
+- **Trapezoidal ringing.** The trapezoidal rule rang by about 1 mV from step to step on the replica outputs in the start-up bench, which read as a settling failure. That bench uses Gear integration.
+- **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
