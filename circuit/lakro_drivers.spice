@@ -46,7 +46,7 @@ xp3c outb c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=
 * phase lines
 xrep_rst l_rst rep_rst rep_rstb vdd vss lakro_drivers_pair
 xrep_int l_int rep_int rep_intb vdd vss lakro_drivers_pair drive=4 stage=2 $ wide steering switches, about 0.26 pF a line
-xchop l_chop chop chopb vdd vss lakro_drivers_pair drive=7 stage=2.5 $ wide chop switches, about 0.5 pF a line
+xchop l_chop chop chopb vdd vss lakro_drivers_pair drive=7 stage=3 $ wide chop switches, about 0.5 pF a line
 xstrobe l_strobe strobe strobeb vdd vss lakro_drivers_pair
 xcal_en l_calen cal_en cal_enb vdd vss lakro_drivers_pair
 
