@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the design started, and a second reading added three cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs of the schematic show now. Figures come from the full ``signoff run signoff/lakro.toml`` of this revision on the schematic, except where a row says it was run by hand.
+The plan was reviewed against the specification before the design started, and a second reading added three cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs of the schematic show now. Figures come from the schematic, in the ``.ci/run`` of revision f331472, except where a row says it was run by hand.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - Strobe on the falling edge in the middle of the hold cycle, register on the next rising edge.
      - cal prints the replica's drift between strobe and registering edge (row ``strobe_drift``, under 0.1 mV).
-     - Met at tt (0.019 mV) and slow_cold (0.002 mV). At fast_hot the latch's kickback after its decision reads 0.107 mV, on the pending list.
+     - Met at tt (0.019 mV) and slow_cold (0.002 mV). At fast_hot the latch's kickback after its decision reads 0.106 mV, on the pending list.
    * - D7
      - An 8-cycle wait not tied to bias settling lets a wrong first bit through.
      - major

@@ -21,7 +21,7 @@ Every circuit is hand-written SPICE under `circuit/`, one block a file, sized fr
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models, junction areas and estimated wire loads, by `signoff run signoff/lakro.toml` on this revision. The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models, junction areas and estimated wire loads, by the `.ci/run` of revision f331472 from a fresh clone, which ran `signoff run signoff/lakro.toml` and ended SIGNOFF OPEN. The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Power while filtering, 1.8 V, 27 C | 6.77 mW | | | 9.5 mW |
 | Least OTA phase margin, differential | 66.2 deg | 72.3 deg | 60.8 deg | 50 deg |
 | Least OTA phase margin, common mode | 56.8 deg | 59.8 deg | 54.6 deg | 50 deg |
-| Bias settling after a supply ramp | 0.30 us | 0.65 us | 0.12 us | 20 us |
+| Bias settling after a supply ramp | 0.29 us | 0.65 us | 0.11 us | 20 us |
 | Replica OTA settling after cal_en | 4.4 cycles | 4.0 cycles | 7.2 cycles | 16 cycles (the logic's wait) |
 | Passband gain | +4.6 dB | +4.6 dB | +4.5 dB | |
 
