@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -130,6 +131,24 @@ def run_ngspice(folder, deck_name, text, minutes=20):
     if done.returncode != 0 or bad:
         raise BenchError(f"{deck_name} failed (exit {done.returncode}): {'; '.join(bad[:3]) or log[-500:]}")
     return log
+
+
+def run_decks(folder, decks, workers=2):
+    """Run decks in the folder, two at a time, each with the folder's own start-up file.
+
+    Returns whether each deck ran cleanly, and leaves its log beside it.
+    """
+
+    def one(deck):
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+        log = done.stdout + done.stderr
+        (folder / (Path(deck).stem + ".log")).write_text(log)
+        print(f"{deck} finished with code {done.returncode}", flush=True)
+        return done.returncode == 0 and not re.search(r"^\s*error|singular|timestep too small|no such vector", log, re.I | re.M)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(decks, pool.map(one, decks)))
 
 
 def printed(log, name):

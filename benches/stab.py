@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Loop gain of every OTA in place in lakro_top"""
 
-import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,15 +37,7 @@ LOGIC = {"l_rst": 1, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 1,
 RUNS = [("dmv", "v", -1), ("dmi", "i", -1), ("cmv", "v", 1), ("cmi", "i", 1)]
 
 
-class Failure(Exception):
-    pass
-
-
-def environment():
-    try:
-        return fixture.signoff_paths()
-    except fixture.BenchError as error:
-        raise Failure(str(error)) from None
+Failure = fixture.BenchError
 
 
 def defined(text):
@@ -128,13 +117,6 @@ def deck(label, parent, path, header, netlist, folder):
     return "\n".join(lines) + "\n"
 
 
-def simulate(label, folder):
-    done = subprocess.run(["ngspice", "-b", f"stab_{label}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    (folder / f"stab_{label}.log").write_text(done.stdout + done.stderr)
-    return done
-
-
 def load(folder, run, label):
     path = folder / f"{run}_{label}.txt"
     if not path.is_file():
@@ -203,7 +185,7 @@ def tail_margin(folder, label):
 
 
 def main():
-    header, netlist, folder = environment()
+    header, netlist, folder = fixture.signoff_paths()
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     # Write one variant and one deck for each OTA
@@ -212,16 +194,12 @@ def main():
         (folder / f"probe_{label}.spice").write_text(probe_variant(label, parent, instance))
         (folder / f"stab_{label}.sp").write_text(deck(label, parent, path, header, netlist, folder))
 
-    # Run two decks at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip([t[0] for t in TARGETS], pool.map(lambda t: simulate(t[0], folder), TARGETS)))
+    # Run the decks
+    clean = fixture.run_decks(folder, [f"stab_{label}.sp" for label, *_ in TARGETS])
 
     figures, problems = {}, []
     for label, parent, instance, path in TARGETS:
-        done = runs[label]
-        print(f"stab: {path}.xota finished with code {done.returncode}", flush=True)
-        log = done.stdout + done.stderr
-        if done.returncode != 0 or re.search(r"^\s*error|singular|timestep too small|no such vector", log, re.I | re.M):
+        if not clean[f"stab_{label}.sp"]:
             problems.append(f"{label}: ngspice failed, see stab_{label}.log")
             continue
         try:

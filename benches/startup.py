@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 """Start-up of LAKRO from a supply ramp"""
 
-import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,8 +38,7 @@ OUTPUTS = [f"xdut.xlf.vout{side}{k}" for k in (1, 2, 3) for side in "pn"] + ["ou
 GROUNDS = [f"xdut.xlf.vin{side}{k}" for k in (1, 2, 3, 4) for side in "pn"]
 
 
-class Failure(Exception):
-    pass
+Failure = fixture.BenchError
 
 
 # Measurements
@@ -88,13 +84,6 @@ def steady(time, value, span, tolerance):
 
 
 # Decks
-
-def environment():
-    try:
-        return fixture.signoff_paths()
-    except fixture.BenchError as error:
-        raise Failure(str(error)) from None
-
 
 def supply_level(header):
     found = re.findall(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text(), re.M | re.I)
@@ -159,13 +148,6 @@ def deck(run, header, netlist, vdd):
     lines += [".option method=gear", ".control", "save " + " ".join(saves), f"tran 2n {stop:g} 0 20n",
               f"wrdata {run}.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n", saves
-
-
-def simulate(run, folder):
-    done = subprocess.run(["ngspice", "-b", f"startup_{run}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    (folder / f"startup_{run}.log").write_text(done.stdout + done.stderr)
-    return done
 
 
 def load(folder, run, count):
@@ -237,7 +219,7 @@ def latch_figures(folder, count):
 
 
 def main():
-    header, netlist, folder = environment()
+    header, netlist, folder = fixture.signoff_paths()
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     vdd = supply_level(header)
     runs = ["fast", "slow", "latch"]
@@ -248,13 +230,10 @@ def main():
         (folder / f"startup_{run}.sp").write_text(text)
         print(f"startup: wrote the {run} deck", flush=True)
 
-    # Run two decks at a time
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        done = dict(zip(runs, pool.map(lambda run: simulate(run, folder), runs)))
+    # Run the decks
+    clean = fixture.run_decks(folder, [f"startup_{run}.sp" for run in runs])
     for run in runs:
-        log = done[run].stdout + done[run].stderr
-        print(f"startup: {run} run finished with code {done[run].returncode}", flush=True)
-        if done[run].returncode != 0 or re.search(r"^\s*error|singular|timestep too small|no such vector", log, re.I | re.M):
+        if not clean[f"startup_{run}.sp"]:
             raise Failure(f"{run}: ngspice failed, see startup_{run}.log")
 
     figures = {}

@@ -1,10 +1,11 @@
 # Design failures
 
-Each entry is a block that did not work when it was first simulated, why, and what changed.
+Each entry is a block that did not work when it was first simulated, why, and what changed. Every figure comes from the schematic: channel figures from `signoff sim` or `signoff run` of signoff/lakro.toml on the circuits of that moment, block figures from the block's own bench or sizing script under build/.
 
 ## Channel
 
 - **Replica resistor from the bandwidth formula.** R_rep of 7 units, from T / C(12.5) less the 2.8% charge shortfall of a 150 MHz one-pole OTA, calibrated to code 10 at tt and a corner of 2.10 MHz. The transistor replica ends 4.7% short, not 2.8%, because the chop and steering switches and the bank's parasitics add to the OTA's lag. R_rep is now 6 2/3 units, set from the replica's own transient at codes 12 and 13, and tt calibrates to code 12.
+- **Trip point off centre at tt.** R_rep of 6 2/3 units, set from the replica alone with ideal taps, put the trip at code 12.84 in the whole channel instead of 12.5. tt still calibrated to code 12, but 7 of 8 mismatch samples at tt fell to code 13 (1.934 MHz). The cal bench now prints the interpolated trip code, and R_rep was set from it.
 - **Switches in series with R_rep.** With 10 um chop and 5 um steering gates the calibrated corner ran from 2.048 MHz at slow_cold to 1.933 MHz at fast_hot. The gates' on-resistance, about 260 ohm at tt or 3.6% of R_rep, follows the corner while the leapfrog has no such switch, so the replica and the filter stopped tracking. The gates are four times wider, their drivers have a stronger last stage, and R_rep went back to 7 units. The corner now runs from 1.971 to 2.048 MHz.
 - **Noise of the first leapfrog.** With equal peak swing at every node the passband gain was -1.0 dB and the noise 121.5 uVrms at tt, over the 120 uVrms limit. The leapfrog's resistors gave three quarters of it, mostly those of integrators 2 to 4. Integrator 1 now peaks at 0.56 of the output, which raises the gain ahead of the later integrators to +4.6 dB, and the noise is 75 uVrms.
 - **Resistor chains in the unit cell file.** The composite resistors (half, 2, 4 ... 64 units) were first kept beside the unit in its cell file, and the whole-channel decks failed with unknown subcircuits because only the listed cell is taken from that file. They now live in a level of their own, `lakro_rchain`.
@@ -39,6 +40,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 
 - **Bias resistor.** The square-law estimate ignored the body effect on the wide device, and the first resistor gave 7.9 uA. It is trimmed to l = 27.6 um for 10.0 uA at tt, and the sizing script scales the Vgs difference by 0.83.
 - **Code-line drivers.** With P/N of 2.6, slow_cold gave a 0.99 ns rise on d3 and 114 ps of rise-fall mismatch. P/N of 3 with wider stages gives 0.58 ns and 34 ps.
+- **Phase drivers after the replica switches were widened.** With their loads raised to 0.26 pF (rep_int) and 0.5 pF (chop), the drivers gave 535 ps edges, 76 ps of rise-fall mismatch and 70 ps of complement skew at slow_cold. Their last two stages now scale with the load (drive 4 and 7), for 102 ps, 34 ps and 6 ps.
 - **Replica bias line.** 10 uA pulling the line down from vdd took about 16 cycles at slow_cold. A boost that stops once a copy of the OTA's diode conducts brings it to 9 cycles.
 
 ## Testbenches
