@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the design started, and a second reading added three cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs of the schematic show now. Figures come from the schematic, in the ``.ci/run`` of revision f331472, except where a row says it was run by hand.
+The plan was reviewed against the specification before the design started, and a second reading added three cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs of the schematic show now. Figures come from the schematic, in the ``.ci/run`` of revision f9c35c5, except where a row says it was run by hand.
 
 .. list-table::
    :header-rows: 1

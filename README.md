@@ -21,7 +21,7 @@ Every circuit is hand-written SPICE under `circuit/`, one block a file, sized fr
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models, junction areas and estimated wire loads, by the `.ci/run` of revision f331472 from a fresh clone, which ran `signoff run signoff/lakro.toml` and ended SIGNOFF OPEN. The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models, junction areas and estimated wire loads, by the `.ci/run` of revision f9c35c5 from a fresh clone, which ran `signoff run signoff/lakro.toml` and ended SIGNOFF OPEN (the run of f331472 gave the same figures). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
