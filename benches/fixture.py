@@ -67,11 +67,37 @@ def rscale_override(header, rscale):
     raise BenchError("the header loads no res_high_po sheet resistance to scale")
 
 
+def defined_cells(text):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def level_files(netlist, levels=LEVELS, replaced=None):
+    """Files of the levels above the cells, leaving out each level that the netlist already defines.
+
+    A drawn block comes as its extracted netlist, and a second definition from circuit/ would be
+    ignored by ngspice with only a warning, so it is never included.
+    """
+    known = defined_cells(Path(netlist).read_text())
+    replaced = replaced or {}
+    files = []
+    for level in levels:
+        path = ROOT / "circuit" / f"{level}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+        cells = defined_cells(path.read_text())
+        if cells and cells <= known:
+            continue
+        if cells & known:
+            raise BenchError(f"{path.name} defines {', '.join(sorted(cells & known))}, which the netlist defines too")
+        files.append(replaced.get(level, path))
+    return files
+
+
 def preamble(env, title):
     """Title, corner, cells and the levels above them, in the same order for every deck."""
     lines = [f"* {title}", f".include {env['header']}", rscale_override(env["header"], env["rscale"]).rstrip(),
              f".include {env['netlist']}"]
-    lines += [f".include {ROOT / 'circuit' / (level + '.spice')}" for level in LEVELS]
+    lines += [f".include {path}" for path in level_files(env["netlist"])]
     return "\n".join(line for line in lines if line) + "\n"
 
 
@@ -127,7 +153,7 @@ def run_ngspice(folder, deck_name, text, minutes=20):
     log = done.stdout + done.stderr
     (folder / (Path(deck_name).stem + ".log")).write_text(log)
     bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!|redefinition of", line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"{deck_name} failed (exit {done.returncode}): {'; '.join(bad[:3]) or log[-500:]}")
     return log
@@ -145,7 +171,7 @@ def run_decks(folder, decks, workers=2):
         log = done.stdout + done.stderr
         (folder / (Path(deck).stem + ".log")).write_text(log)
         print(f"{deck} finished with code {done.returncode}", flush=True)
-        return done.returncode == 0 and not re.search(r"^\s*error|singular|timestep too small|no such vector", log, re.I | re.M)
+        return done.returncode == 0 and not re.search(r"^\s*error|singular|timestep too small|no such vector|redefinition of", log, re.I | re.M)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(zip(decks, pool.map(one, decks)))

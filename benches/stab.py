@@ -12,22 +12,18 @@ import fixture
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
 
-# Each OTA: its label, the file and instance line of the level above, and its path in the top
+# Each OTA: its label, the level above, the core's instance there, and that level's path in the top
 TARGETS = [
-    ("int1", "lakro_leapfrog", "xint1", "xdut.xlf.xint1"),
-    ("int2", "lakro_leapfrog", "xint2", "xdut.xlf.xint2"),
-    ("int3", "lakro_leapfrog", "xint3", "xdut.xlf.xint3"),
-    ("int4", "lakro_leapfrog", "xint4", "xdut.xlf.xint4"),
-    ("rep", "lakro_replica", "xint", "xdut.xrep.xint"),
+    ("int1", "lakro_leapfrog", "xint1", "xdut.xlf"),
+    ("int2", "lakro_leapfrog", "xint2", "xdut.xlf"),
+    ("int3", "lakro_leapfrog", "xint3", "xdut.xlf"),
+    ("int4", "lakro_leapfrog", "xint4", "xdut.xlf"),
+    ("rep", "lakro_replica", "xint", "xdut.xrep"),
 ]
+TARGETS_BY_LABEL = {label: instance for label, _, instance, _ in TARGETS}
 
-# Series voltage and shunt current probes at both outputs, all zero at DC
-PROBE = """
-vprbp outp op dc 0 ac 0
-vprbn outn on dc 0 ac 0
-iprbp 0 op dc 0 ac 0
-iprbn 0 on dc 0 ac 0
-"""
+# Core ports in order, up to the output stage's drains
+CORE_PORTS = ["vinp", "vinn", "voutp", "voutn", "drvp", "drvn"]
 
 # Filtering state at code 12 with the replica held in reset, so every node has a DC path
 LOGIC = {"l_rst": 1, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 1,
@@ -40,79 +36,71 @@ RUNS = [("dmv", "v", -1), ("dmi", "i", -1), ("cmv", "v", 1), ("cmi", "i", 1)]
 Failure = fixture.BenchError
 
 
-def defined(text):
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
-def probe_ota():
-    """The OTA with its output stage on the far side of the probe from every load.
-
-    The common-mode sense resistors and capacitors (outputs to node cms) stay on the load side,
-    so the common-mode loop runs through the probe as well as the differential one.
-    """
-    lines, sense = [], 0
-    for line in (CIRCUIT / "lakro_ota.spice").read_text().splitlines():
-        words = line.split()
-        if line.lower().startswith(".subckt") or line.lower().startswith(".ends"):
-            line = re.sub(r"\blakro_ota\b", "lakro_ota_probe", line)
-        elif words and words[0][0].lower() in "xrc" and "cms" in words and ({"outp", "outn"} & set(words)):
-            sense += 1
-        elif words and words[0][0].lower() in "xrcm":
-            line = " ".join({"outp": "op", "outn": "on"}.get(word, word) for word in words)
-        lines.append(line)
-        if line.lower().startswith(".subckt"):
-            lines.append(PROBE)
-    if sense != 4:
-        raise Failure(f"lakro_ota: found {sense} common-mode sense elements on node cms, expected 4")
-    return "\n".join(lines) + "\n"
-
-
 def probe_variant(label, parent, instance):
-    """The level above with one OTA probed, the probed integrator core and the probed OTA."""
-    core = (CIRCUIT / "lakro_intcore.spice").read_text()
-    core, count = re.subn(r"^(\s*xota\s.*?)\blakro_ota\b", r"\1lakro_ota_probe", core, flags=re.M | re.I)
-    if count != 1:
-        raise Failure(f"lakro_intcore: found {count} xota instances, expected 1")
-    core = re.sub(r"\blakro_intcore\b", "lakro_intcore_probe", core)
+    """The level above with a probe between one core's output-stage drains and its loaded outputs.
 
-    text = (CIRCUIT / f"{parent}.spice").read_text()
-    text, count = re.subn(rf"^(\s*{instance}\s.*?)\blakro_intcore\b", r"\1lakro_intcore_probe", text, flags=re.M | re.I)
-    if count != 1:
-        raise Failure(f"{parent}: found {count} instances {instance} of lakro_intcore, expected 1")
-    return f"* Probe variant for {label}\n{probe_ota()}\n{core}\n{text}\n"
+    The drains carry only the output stage and the Miller capacitors. The banks and the
+    common-mode sense sit on the outputs, so both the differential and the common-mode loop
+    cross the probe.
+    """
+    lines, found = [], 0
+    for line in (CIRCUIT / f"{parent}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == instance and words[-1].lower() == "lakro_intcore":
+            found += 1
+            ports = dict(zip(CORE_PORTS, words[1:]))
+            if ports["drvp"] != ports["voutp"] or ports["drvn"] != ports["voutn"]:
+                raise Failure(f"{parent}: {instance} does not join its drains to its outputs")
+            words[5:7] = ["prb_drvp", "prb_drvn"]
+            line = " ".join(words)
+            line += f"""
+* Series voltage and shunt current probes, all zero at DC
+vprbp {ports['voutp']} prb_drvp dc 0 ac 0
+vprbn {ports['voutn']} prb_drvn dc 0 ac 0
+iprbp 0 prb_drvp dc 0 ac 0
+iprbn 0 prb_drvn dc 0 ac 0"""
+        lines.append(line)
+    if found != 1:
+        raise Failure(f"{parent}: found {found} instances {instance} of lakro_intcore, expected 1")
+    return f"* Probe variant for {label}\n" + "\n".join(lines) + "\n"
+
+
+def tail_device(netlist):
+    """Path of one tail finger inside a core, found by its drain net in a drawn core or by name in the schematic."""
+    text = netlist.read_text()
+    found = re.search(r"^\.subckt\s+lakro_intcore\b.*?^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        return "xota.xmt"
+    for line in found[0].splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0].lower() == "x" and words[1].lower() in ("xota_tail", "tail") \
+                and words[2].lower() == "ibias" and words[5].lower() == "sky130_fd_pr__pfet_01v8_lvt":
+            return words[0].lower()
+    raise Failure("the drawn lakro_intcore has no PMOS from ibias with its drain on the tail net")
 
 
 def deck(label, parent, path, header, netlist, folder):
-    # Include every circuit file whose cells the netlist does not already hold
-    known = defined(netlist.read_text())
+    variant = folder / f"probe_{label}.spice"
     includes = [f".include {header}", f".include {netlist}"]
-    for source in sorted(CIRCUIT.glob("*.spice")):
-        cells = defined(source.read_text())
-        if source.stem == parent:
-            includes.append(f".include {folder / f'probe_{label}.spice'}")
-        elif cells and not cells & known:
-            includes.append(f".include {source}")
-        elif cells - known:
-            raise Failure(f"{source.name} shares only some of its cells with the netlist")
+    includes += [f".include {file}" for file in fixture.level_files(netlist, replaced={parent: variant})]
     ports = "vdd 0 inp inn outp outn vref vcm l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4 dec"
-    lines = [f"* LAKRO loop gain of {path}.xota", *includes, "",
+    lines = [f"* LAKRO loop gain of {path}.{TARGETS_BY_LABEL[label]}", *includes, "",
              "* Supply, reference and source", "vdd vdd 0 {vdd}", "vref vrefs 0 1.2", "rref vrefs vref 100",
              "vin ins 0 {5*1.2/12}", "rinp ins inp 100", "rinn ins inn 100", "",
              "* Output load", "rloadp outp outl 25k", "rloadn outn outl 25k", "vout outl 0 {5*1.2/12}",
              "cloadp outp 0 1p", "cloadn outn 0 1p", "", "* Logic held at DC"]
     lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in LOGIC.items()]
-    probe = f"{path}.xota"
-    mos = f"@m.{probe}.xmt.msky130_fd_pr__pfet_01v8_lvt"
-    vectors = f"v({probe}.op) v({probe}.on) v.{probe}.vprbp#branch v.{probe}.vprbn#branch"
+    mos = f"@m.{path}.{TARGETS_BY_LABEL[label]}.{tail_device(netlist)}.msky130_fd_pr__pfet_01v8_lvt"
+    vectors = f"v({path}.prb_drvp) v({path}.prb_drvn) v.{path}.vprbp#branch v.{path}.vprbn#branch"
     lines += ["", f"xdut {ports} lakro_top", "", ".control", "op",
               f"print {mos}[vds] {mos}[vdsat] {mos}[id] > op_{label}.txt"]
     for run, kind, sign in RUNS:
-        lines += [f"alter @{kind}.{probe}.{kind}prbp[acmag] = 1",
-                  f"alter @{kind}.{probe}.{kind}prbn[acmag] = {sign}",
+        lines += [f"alter @{kind}.{path}.{kind}prbp[acmag] = 1",
+                  f"alter @{kind}.{path}.{kind}prbn[acmag] = {sign}",
                   "ac dec 40 1e3 5e9",
                   f"wrdata {run}_{label}.txt {vectors}",
-                  f"alter @{kind}.{probe}.{kind}prbp[acmag] = 0",
-                  f"alter @{kind}.{probe}.{kind}prbn[acmag] = 0"]
+                  f"alter @{kind}.{path}.{kind}prbp[acmag] = 0",
+                  f"alter @{kind}.{path}.{kind}prbn[acmag] = 0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -190,7 +178,7 @@ def main():
 
     # Write one variant and one deck for each OTA
     for label, parent, instance, path in TARGETS:
-        print(f"stab: writing the probe variant for {path}.xota", flush=True)
+        print(f"stab: writing the probe variant for {path}.{instance}", flush=True)
         (folder / f"probe_{label}.spice").write_text(probe_variant(label, parent, instance))
         (folder / f"stab_{label}.sp").write_text(deck(label, parent, path, header, netlist, folder))
 

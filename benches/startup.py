@@ -11,7 +11,6 @@ import fixture
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUIT = ROOT / "circuit"
-UPPER = ["lakro_runit", "lakro_rchain", "lakro_intcore", "lakro_inpole", "lakro_leapfrog", "lakro_replica", "lakro_top"]
 
 CLOCK = 1 / 26e6
 VREF = 1.2
@@ -97,14 +96,8 @@ def ramp(level, rise, at=0.0):
 
 
 def deck(run, header, netlist, vdd):
-    known = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(), re.M | re.I)}
     includes = [f".include {header}", f".include {netlist}"]
-    for name in UPPER:
-        path = CIRCUIT / f"{name}.spice"
-        if name not in known and not path.is_file():
-            raise Failure(f"{path} does not exist")
-        if name not in known:
-            includes.append(f".include {path}")
+    includes += [f".include {path}" for path in fixture.level_files(netlist)]
     rise = SLOW_RAMP if run == "slow" else FAST_RAMP
     lines = [f"* LAKRO start-up, {run} run", *includes, "",
              "* Supply, reference and source, all ramping together",

@@ -1,6 +1,6 @@
 * LAKRO two-stage Miller OTA
 
-.subckt lakro_ota inp inn outp outn vcm ibias vdd vss
+.subckt lakro_ota inp inn drvp drvn outp outn vcm ibias vdd vss
 
 * Bias reference, 10 uA a PMOS unit
 * The diode at ibias is the only reference, so the OTA is off when nothing is sunk there.
@@ -14,16 +14,18 @@ xm3p d1p nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=23.1 l=1 nf=15 ad=3.573 as=
 xm3n d1n nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=23.1 l=1 nf=15 ad=3.573 as=3.573 pd=29.28 ps=29.28
 
 * Output stage
-xm5p outp d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ gm/ID 14, Vdsat near 0.12 V
-xm5n outn d1n vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
-xm6p outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5 $ 25 units
-xm6n outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
+* Its drains leave as drvp and drvn, apart from the sensed outputs, so a loop probe can sit
+* between them at the level above.
+xm5p drvp d1p vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 $ gm/ID 14, Vdsat near 0.12 V
+xm5n drvn d1n vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+xm6p drvp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5 $ 25 units
+xm6n drvn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
 * Miller compensation
 xrzp d1p zp vss sky130_fd_pr__res_high_po w=2 l=2 $ about 2/gm of xm5p
 xrzn d1n zn vss sky130_fd_pr__res_high_po w=2 l=2
-xccp zp outp sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pF
-xccn zn outn sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+xccp zp drvp sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pF
+xccn zn drvn sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * Output common-mode sense
 xrsp outp cms vss sky130_fd_pr__res_high_po w=0.5 l=76 $ 50 kohm, light on the output

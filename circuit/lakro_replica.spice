@@ -38,7 +38,7 @@ xjnn rxn rep_intb join vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35 
 xjnp rxn rep_int join vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=4.35 as=4.35 pd=30.6 ps=30.6
 
 * Integrator
-xint vinp vinn outp outn d0 d1 d2 d3 d4 vcm ibias vdd vss lakro_intcore
+xint vinp vinn outp outn outp outn d0 d1 d2 d3 d4 vcm ibias vdd vss lakro_intcore
 
 * Reset across both banks, about 500 ohm on 5 pF
 xrspn outn rep_rst vinp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
