@@ -30,8 +30,8 @@ xccn zn drvn sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 * Output common-mode sense
 xrsp outp cms vss sky130_fd_pr__res_high_po w=0.5 l=76 $ 50 kohm, light on the output
 xrsn outn cms vss sky130_fd_pr__res_high_po w=0.5 l=76
-xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF across the sense pole
-xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp cms outp sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF, its zero near 21 MHz lifts the CM margin at ss with low res
+xcsn cms outn sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 
 * Common-mode feedback amplifier
 * The sense side sets the first-stage loads and the vcm side injects straight into the
