@@ -93,6 +93,30 @@ def level_files(netlist, levels=LEVELS, replaced=None):
     return files
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def drawn_core_ff(netlist, port="vinp"):
+    """Extracted capacitance on one port of the drawn integrator core, in fF.
+
+    The schematic core has no such capacitors, so the figure is zero whenever the channel
+    is simulated from the schematic core instead of the drawn one.
+    """
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+lakro_intcore\b.*?^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        return 0.0
+    total = 0.0
+    for line in found[0].splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0].lower() == "c" and port in (words[1].lower(), words[2].lower()):
+            value = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)f?", words[3].lower())
+            if not value:
+                raise BenchError(f"unreadable capacitor in the drawn core: {line.strip()}")
+            total += float(value[1]) * SCALE.get(value[2], 1.0)
+    return total * 1e15
+
+
 def preamble(env, title):
     """Title, corner, cells and the levels above them, in the same order for every deck."""
     lines = [f"* {title}", f".include {env['header']}", rscale_override(env["header"], env["rscale"]).rstrip(),

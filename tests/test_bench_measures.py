@@ -123,3 +123,49 @@ def test_trip_code_needs_a_bracket():
 
     assert cal.trip_code(replica_trials([16, 24, 28, 30, 31], trip=0.5)) is None
     assert cal.trip_code([]) is None
+
+
+def drawn_core(tmp_path, body):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt lakro_ota a b\n.ends\n.subckt lakro_intcore vinp vinn voutp\n{body}.ends\n")
+    return path
+
+
+def test_drawn_core_capacitance_on_the_virtual_ground(tmp_path):
+    print("the capacitors touching vinp add up, in either node order and unit")
+    netlist = drawn_core(tmp_path, "C0 vinp 0 1.5f\nC1 a vinp 2e-15\nC2 vinn voutp 40f\nX0 vinp a b c sky130_fd_pr__nfet_01v8 w=1\n")
+    assert stab.fixture.drawn_core_ff(netlist) == pytest.approx(3.5)
+    assert stab.fixture.drawn_core_ff(netlist, "vinn") == pytest.approx(40.0)
+    assert stab.fixture.drawn_core_ff(drawn_core(tmp_path, "C0 vinp 0 0.5p\n")) == pytest.approx(500.0)
+
+
+def test_drawn_core_capacitance_of_a_schematic_core_is_zero(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lakro_ota a b\nxc a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends\n")
+    assert stab.fixture.drawn_core_ff(path) == 0.0
+
+
+def test_drawn_core_capacitance_errors(tmp_path):
+    with pytest.raises(stab.fixture.BenchError):
+        stab.fixture.drawn_core_ff(drawn_core(tmp_path, "C0 vinp 0 lots\n"))
+    with pytest.raises(FileNotFoundError):
+        stab.fixture.drawn_core_ff(tmp_path / "missing.spice")
+
+
+def test_levels_leave_out_what_the_netlist_defines(tmp_path):
+    print("a drawn core in the netlist drops circuit/lakro_intcore.spice from the includes")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt lakro_ota a b\n.ends\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".subckt lakro_ota a b\n.ends\n.SUBCKT lakro_intcore a b\n.ends\n")
+    names = [path.stem for path in stab.fixture.level_files(schematic)]
+    assert names == stab.fixture.LEVELS
+    names = [path.stem for path in stab.fixture.level_files(drawn)]
+    assert "lakro_intcore" not in names and len(names) == len(stab.fixture.LEVELS) - 1
+
+
+def test_levels_refuse_a_partial_overlap(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lakro_r2 a b vss\n.ends\n")
+    with pytest.raises(stab.fixture.BenchError):
+        stab.fixture.level_files(netlist)
