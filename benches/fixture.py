@@ -117,6 +117,26 @@ def drawn_core_ff(netlist, port="vinp"):
     return total * 1e15
 
 
+def core_device(netlist, schematic_name, drain, gate, model):
+    """Path inside a core of one device, by its name in the schematic or by its nets in a drawn core.
+
+    Extraction names the fingers itself, so in a drawn core the first finger whose drain and gate
+    sit on the given nets stands for the device.
+    """
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+lakro_intcore\b.*?^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        return schematic_name
+    drains = {drain, f"xota_{drain}"}
+    gates = {gate, f"xota_{gate}"}
+    for line in found[0].splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0].lower() == "x" and words[1].lower() in drains \
+                and words[2].lower() in gates and words[5].lower() == model:
+            return words[0].lower()
+    raise BenchError(f"the drawn lakro_intcore has no {model} with its drain on {drain} and its gate on {gate}")
+
+
 def preamble(env, title):
     """Title, corner, cells and the levels above them, in the same order for every deck."""
     lines = [f"* {title}", f".include {env['header']}", rscale_override(env["header"], env["rscale"]).rstrip(),

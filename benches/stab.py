@@ -65,20 +65,6 @@ iprbn 0 prb_drvn dc 0 ac 0"""
     return f"* Probe variant for {label}\n" + "\n".join(lines) + "\n"
 
 
-def tail_device(netlist):
-    """Path of one tail finger inside a core, found by its drain net in a drawn core or by name in the schematic."""
-    text = netlist.read_text()
-    found = re.search(r"^\.subckt\s+lakro_intcore\b.*?^\.ends", text, re.M | re.I | re.S)
-    if not found:
-        return "xota.xmt"
-    for line in found[0].splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0][0].lower() == "x" and words[1].lower() in ("xota_tail", "tail") \
-                and words[2].lower() == "ibias" and words[5].lower() == "sky130_fd_pr__pfet_01v8_lvt":
-            return words[0].lower()
-    raise Failure("the drawn lakro_intcore has no PMOS from ibias with its drain on the tail net")
-
-
 def deck(label, parent, path, header, netlist, folder):
     variant = folder / f"probe_{label}.spice"
     includes = [f".include {header}", f".include {netlist}"]
@@ -90,7 +76,8 @@ def deck(label, parent, path, header, netlist, folder):
              "* Output load", "rloadp outp outl 25k", "rloadn outn outl 25k", "vout outl 0 {5*1.2/12}",
              "cloadp outp 0 1p", "cloadn outn 0 1p", "", "* Logic held at DC"]
     lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in LOGIC.items()]
-    mos = f"@m.{path}.{TARGETS_BY_LABEL[label]}.{tail_device(netlist)}.msky130_fd_pr__pfet_01v8_lvt"
+    tail = fixture.core_device(netlist, "xota.xmt", "tail", "ibias", "sky130_fd_pr__pfet_01v8_lvt")
+    mos = f"@m.{path}.{TARGETS_BY_LABEL[label]}.{tail}.msky130_fd_pr__pfet_01v8_lvt"
     vectors = f"v({path}.prb_drvp) v({path}.prb_drvn) v.{path}.vprbp#branch v.{path}.vprbn#branch"
     lines += ["", f"xdut {ports} lakro_top", "", ".control", "op",
               f"print {mos}[vds] {mos}[vdsat] {mos}[id] > op_{label}.txt"]

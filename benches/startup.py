@@ -31,8 +31,7 @@ LOGIC = {"l_rst": 1, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 0,
 REFERENCE = "@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]"
 KICK = "@m.xdut.xbias.xmsi.msky130_fd_pr__nfet_01v8[id]"
 KEEPER = "@m.xdut.xbias.xmsk.msky130_fd_pr__pfet_01v8[id]"
-LINE = "@m.xdut.xlf.xint1.xota.xmb.msky130_fd_pr__pfet_01v8_lvt[id]"
-REPLICA = "@m.xdut.xrep.xint.xota.xmb.msky130_fd_pr__pfet_01v8_lvt[id]"
+CORES = {"line": "xdut.xlf.xint1", "replica": "xdut.xrep.xint"}
 OUTPUTS = [f"xdut.xlf.vout{side}{k}" for k in (1, 2, 3) for side in "pn"] + ["outp", "outn"]
 GROUNDS = [f"xdut.xlf.vin{side}{k}" for k in (1, 2, 3, 4) for side in "pn"]
 
@@ -95,6 +94,12 @@ def ramp(level, rise, at=0.0):
     return f"pwl(0 0 {at:g} 0 {at + rise:g} {level:g})" if at else f"pwl(0 0 {rise:g} {level:g})"
 
 
+def diode_current(netlist, core):
+    """Current of the OTA's bias diode in one core, the drawn core's included."""
+    diode = fixture.core_device(netlist, "xota.xmb", "ibias", "ibias", "sky130_fd_pr__pfet_01v8_lvt")
+    return f"@m.{CORES[core]}.{diode}.msky130_fd_pr__pfet_01v8_lvt[id]"
+
+
 def deck(run, header, netlist, vdd):
     includes = [f".include {header}", f".include {netlist}"]
     includes += [f".include {path}" for path in fixture.level_files(netlist)]
@@ -131,10 +136,11 @@ def deck(run, header, netlist, vdd):
         saves = ["v(vcm)"] + [f"v({node})" for node in OUTPUTS]
     elif run == "fast":
         stop = rise + CAL_DELAY + CAL_WINDOW
-        saves = [REFERENCE, LINE, KICK, KEEPER, "v(xdut.repp)", "v(xdut.repn)", REPLICA]
+        saves = [REFERENCE, diode_current(netlist, "line"), KICK, KEEPER, "v(xdut.repp)", "v(xdut.repn)",
+                 diode_current(netlist, "replica")]
     else:
         stop = rise + SETTLE_WINDOW
-        saves = [REFERENCE, LINE, KICK, KEEPER]
+        saves = [REFERENCE, diode_current(netlist, "line"), KICK, KEEPER]
 
     # Use Gear integration because the trapezoidal rule rings by about 1 mV from step to step
     # on the replica outputs, which would read as a settling failure.

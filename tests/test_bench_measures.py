@@ -169,3 +169,16 @@ def test_levels_refuse_a_partial_overlap(tmp_path):
     netlist.write_text(".subckt lakro_r2 a b vss\n.ends\n")
     with pytest.raises(stab.fixture.BenchError):
         stab.fixture.level_files(netlist)
+
+
+def test_core_device_by_name_or_by_nets(tmp_path):
+    print("the schematic name stands unless a drawn core is in the netlist, where the nets decide")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt lakro_ota a b\n.ends\n")
+    assert stab.fixture.core_device(schematic, "xota.xmt", "tail", "ibias", "sky130_fd_pr__pfet_01v8_lvt") == "xota.xmt"
+    drawn = drawn_core(tmp_path, "X7 xota_d1p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10\n"
+                                 "X8 xota_tail vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10\n"
+                                 "X9 xota_tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10\n")
+    assert stab.fixture.core_device(drawn, "xota.xmt", "tail", "ibias", "sky130_fd_pr__pfet_01v8_lvt") == "x9"
+    with pytest.raises(stab.fixture.BenchError):
+        stab.fixture.core_device(drawn, "xota.xmt", "tail", "ibias", "sky130_fd_pr__nfet_01v8_lvt")
