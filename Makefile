@@ -1,9 +1,9 @@
 PYTHON ?= .venv/bin/python
 DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 
-.PHONY: all setup gmid cosim sizing test cal signoff clean
+.PHONY: all setup gmid cosim gds extract layout-plot sizing test cal signoff clean
 
-all: setup gmid cosim
+all: setup gmid cosim gds extract
 
 # Python packages
 setup: .venv/installed
@@ -22,6 +22,22 @@ build/gmid/%.npz: sizing/gmid.py .venv/installed
 # Search logic for d_cosim
 cosim:
 	$(MAKE) -C rtl cosim
+
+# Integrator core layout
+gds: build/gds/lakro_intcore.gds
+
+build/gds/lakro_intcore.gds: layout/lakro_intcore.py .venv/installed
+	$(PYTHON) layout/lakro_intcore.py $@
+
+# Magic's extraction of the core with its parallel fingers merged
+extract: build/extracted/lakro_intcore_merged.spice
+
+build/extracted/lakro_intcore_merged.spice: build/gds/lakro_intcore.gds circuit/lakro_intcore.spice layout/extract_merged.py .venv/installed
+	$(PYTHON) layout/extract_merged.py build/gds/lakro_intcore.gds circuit/lakro_intcore.spice $@
+
+# Picture of the core layout for the documents, run by KLayout in batch
+layout-plot: build/gds/lakro_intcore.gds
+	klayout -zz -r doc/plot_layout.py -rd gds=$< -rd png=doc/intcore_layout.png
 
 # Sizing reports
 sizing: gmid
