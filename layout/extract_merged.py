@@ -94,10 +94,15 @@ def extract(gds, folder):
     """Magic's own flat netlist of the drawn core."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds=gds.resolve()))
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("extract_merged: PDK_ROOT is not set")
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     print(f"extract_merged: extracting {gds} with Magic", flush=True)
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=folder,
-                          capture_output=True, text=True, timeout=600)
+    try:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=folder,
+                              capture_output=True, text=True, timeout=600)
+    except (FileNotFoundError, subprocess.TimeoutExpired) as problem:
+        sys.exit(f"extract_merged: Magic did not run: {problem}")
     (folder / "extract.log").write_text(done.stdout + done.stderr)
     netlist = folder / "lakro_intcore.spice"
     if done.returncode != 0 or not netlist.is_file():
