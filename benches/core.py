@@ -81,19 +81,6 @@ def deck(header, netlist, code, vdd, label, **load):
     return "\n".join(lines) + "\n"
 
 
-def margins(folder, labels):
-    """Phase margin of the differential and the common-mode loop for each run, by label."""
-    figures = {}
-    for label in labels:
-        for mode, name in (("dm", "dm"), ("cm", "cm")):
-            frequency, gain = stab.loop_gain(folder, label, mode)
-            margin, unity, gain_margin = stab.margins(frequency, gain, f"{label} {name}")
-            figures[f"pm_{name}_{label}_deg"] = margin
-            figures[f"ugf_{name}_{label}_mhz"] = unity / 1e6
-            figures[f"gain_margin_{name}_{label}_db"] = gain_margin
-    return figures
-
-
 def main():
     header, netlist, folder = fixture.signoff_paths()
     vdd = float(os.environ.get("SIGNOFF_VDD") or 0)
@@ -116,11 +103,13 @@ def main():
     failed = [name for name, ok in clean.items() if not ok]
     if failed:
         raise fixture.BenchError(f"ngspice failed on {', '.join(failed)}, see their logs")
-    figures = margins(folder, [f"c{code}" for code in CODES])
+    figures = {}
+    for code in CODES:
+        figures |= stab.loop_figures(folder, f"c{code}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    dm = min(figures[f"pm_dm_c{code}_deg"] for code in CODES)
-    cm = min(figures[f"pm_cm_c{code}_deg"] for code in CODES)
+    dm = min(figures[f"pm_ota_c{code}_deg"] for code in CODES)
+    cm = min(figures[f"pm_cmfb_c{code}_deg"] for code in CODES)
     print(f"pm_ota_deg = {dm:.4g}")
     print(f"pm_cmfb_deg = {cm:.4g}")
     print(f"pm_deg = {min(dm, cm):.4g}")

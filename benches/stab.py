@@ -148,6 +148,18 @@ def margins(frequency, gain, what):
     return margin, unity, -(magnitude[k] + share * (magnitude[k + 1] - magnitude[k]))
 
 
+def loop_figures(folder, label):
+    """Phase margin, unity frequency and gain margin of the differential and common-mode loops of one run."""
+    figures = {}
+    for mode, name in (("dm", "ota"), ("cm", "cmfb")):
+        frequency, gain = loop_gain(folder, label, mode)
+        margin, unity, gain_margin = margins(frequency, gain, f"{label} {name}")
+        figures[f"pm_{name}_{label}_deg"] = margin
+        figures[f"ugf_{name}_{label}_mhz"] = unity / 1e6
+        figures[f"gain_margin_{name}_{label}_db"] = gain_margin
+    return figures
+
+
 def tail_margin(folder, label):
     path = folder / f"op_{label}.txt"
     values = dict(re.findall(r"\[(\w+)\]\s*=\s*(\S+)", path.read_text())) if path.is_file() else {}
@@ -178,12 +190,7 @@ def main():
             problems.append(f"{label}: ngspice failed, see stab_{label}.log")
             continue
         try:
-            for mode, name in (("dm", "ota"), ("cm", "cmfb")):
-                frequency, gain = loop_gain(folder, label, mode)
-                margin, unity, gain_margin = margins(frequency, gain, f"{label} {name}")
-                figures[f"pm_{name}_{label}_deg"] = margin
-                figures[f"ugf_{name}_{label}_mhz"] = unity / 1e6
-                figures[f"gain_margin_{name}_{label}_db"] = gain_margin
+            figures |= loop_figures(folder, label)
             figures[f"tail_margin_{label}_mv"] = tail_margin(folder, label)
         except Failure as problem:
             problems.append(str(problem))
