@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 
-.PHONY: all setup gmid cosim gds extract layout-plot sizing test cal signoff clean
+.PHONY: all setup gmid cosim gds extract layout-plot sizing test cal signoff crossed clean
 
 all: setup gmid cosim gds extract
 
@@ -53,7 +53,12 @@ cal: all
 	signoff sim signoff/lakro.toml cal --corner tt --samples 0
 
 signoff: all
-	signoff run signoff/lakro.toml
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+# Each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
+CROSSED := ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_hot_hv,fs_cold_lv,fs_hot_hv,ff_rc_high,ss_rc_low
+crossed: all
+	signoff sim benches/crossed.toml stab startup drivers cal_crossed --corner $(CROSSED) --samples 0 --out build/crossed
 
 clean:
 	rm -rf build
