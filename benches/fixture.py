@@ -13,7 +13,8 @@ PERIOD = 1 / 26e6
 VREF = 1.2
 VCM_IN = 0.5
 LOGIC_LINES = ["l_rst", "l_int", "l_chop", "l_strobe", "l_calen", "l_c0", "l_c1", "l_c2", "l_c3", "l_c4"]
-PAIR_DEVICE = "@m.xdut.xlf.xint1.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]"
+# A device outside the drawn core, whose name extraction does not change
+PAIR_DEVICE = "@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]"
 
 
 class BenchError(RuntimeError):

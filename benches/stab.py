@@ -204,6 +204,7 @@ def main():
     print(f"pm_ota_deg = {min(figures[f'pm_ota_{t[0]}_deg'] for t in TARGETS):.4g}")
     print(f"pm_cmfb_deg = {min(figures[f'pm_cmfb_{t[0]}_deg'] for t in TARGETS):.4g}")
     print(f"tail_margin_mv = {min(figures[f'tail_margin_{t[0]}_mv'] for t in TARGETS):.4g}")
+    print(f"core_vg_ff = {fixture.drawn_core_ff(netlist):.4g}")
 
 
 if __name__ == "__main__":

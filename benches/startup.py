@@ -239,6 +239,7 @@ def main():
     figures |= bias_figures(folder, "fast", counts["fast"], FAST_RAMP)
     figures |= bias_figures(folder, "slow", counts["slow"], SLOW_RAMP)
     figures["settle_us"] = max(figures["settle_fast_us"], figures["settle_slow_us"])
+    figures["core_vg_ff"] = fixture.drawn_core_ff(netlist)
     figures |= replica_figures(folder, counts["fast"])
     figures |= latch_figures(folder, counts["latch"])
     for name, value in figures.items():
