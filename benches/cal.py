@@ -1,6 +1,8 @@
 """Whole-channel calibration, then its response at the found code"""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -11,9 +13,36 @@ from measure import attenuation_db, corner_3db, read_columns
 CLOCK_START = 5e-9
 RELEASE = 100e-9
 CYCLES = 64 + 16
+TARGET = 2.0e6
+TRIALS = 7
+WHOLE_TRIALS = 5
 COSIM = fixture.ROOT / "build" / "rtl" / "lakro_cal_cosim.so"
+PLATE_LINES = [f"l_plate{index}" for index in range(7)]
 WAVES = ["v(rst_n)", "v(done)", "v(l_c0)", "v(l_c1)", "v(l_c2)", "v(l_c3)", "v(l_c4)", "v(l_strobe)", "v(l_chop)",
-         "v(l_rst)", "v(l_int)", "v(l_calen)", "v(dec)", "v(clk)", "v(xdut.repp)", "v(xdut.repn)", "v(xdut.thh)", "v(xdut.thl)", "i(vsup)", "i(vvref)"]
+         "v(l_rst)", "v(l_int)", "v(l_calen)", "v(dec)", "v(clk)", "v(xdut.repp)", "v(xdut.repn)", "v(xdut.thh)",
+         "v(xdut.thl)", "v(xdut.xrep.platep)", "v(xdut.xrep.platen)", "i(vsup)", "i(vvref)"]
+MARGIN = "@m.xdut.xrep.xint.{}.msky130_fd_pr__nfet_01v8_lvt[{}]"
+
+
+def output_devices(netlist):
+    """Paths inside the replica's core of the two output-stage NMOS, by drain net in a drawn core."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+lakro_intcore\b.*?^\.ends", text, re.M | re.I | re.S)
+    if not found:
+        return ["xota.xm5p", "xota.xm5n"]
+    devices = {}
+    for line in found[0].splitlines():
+        words = line.lower().split()
+        if len(words) > 5 and words[0][0] == "x" and words[1] in ("drvp", "drvn") and words[3] == "vss" \
+                and words[5] == "sky130_fd_pr__nfet_01v8_lvt":
+            devices.setdefault(words[1], words[0])
+    if len(devices) != 2:
+        raise BenchError("the drawn lakro_intcore has no nfet_01v8_lvt from drvp and from drvn to vss")
+    return [devices["drvp"], devices["drvn"]]
+
+
+def margin_vectors(netlist):
+    return [MARGIN.format(device, quantity) for device in output_devices(netlist) for quantity in ("vds", "vdsat")]
 
 
 def logic(vdd, folder):
@@ -25,7 +54,7 @@ def logic(vdd, folder):
     link = folder / "lakro_cal_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
-    outputs = "done l_c4 l_c3 l_c2 l_c1 l_c0 l_calen l_strobe l_chop l_int l_rst"
+    outputs = " ".join(PLATE_LINES[::-1]) + " done l_c4 l_c3 l_c2 l_c1 l_c0 l_calen l_strobe l_chop l_int l_rst"
     digital = " ".join(f"cal_{name}" for name in outputs.split())
     return f"""* Clock and reset through 50 ohm
 vclk clk_src 0 pulse(0 {vdd} {CLOCK_START} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
@@ -46,19 +75,20 @@ acal_out [{digital}] [{outputs}] lakro_cal_out
 
 def transient(env):
     vdd, stop = env["vdd"], RELEASE + CYCLES * PERIOD
+    vectors = WAVES + margin_vectors(env["netlist"])
     deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env) + logic(vdd, env["folder"])
     deck += f""".control
-save {' '.join(WAVES)}
+save {' '.join(vectors)}
 op
 print {fixture.PAIR_DEVICE}
 tran 50p {stop} 0 200p
-wrdata waves.txt {' '.join(WAVES)}
+wrdata waves.txt {' '.join(vectors)}
 .endc
 .end
 """
     log = fixture.run_ngspice(env["folder"], "cal_tran.sp", deck)
-    data = read_columns(env["folder"] / "waves.txt", 2 * len(WAVES))
-    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(WAVES)}
+    data = read_columns(env["folder"] / "waves.txt", 2 * len(vectors))
+    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(vectors)}
     return fixture.printed(log, fixture.PAIR_DEVICE), data[:, 0], waves
 
 
@@ -73,7 +103,11 @@ def at(time, wave, when):
 
 
 def search_result(env, time, waves):
-    """Done time, final code, each pass's code from the latched decisions, and the replica drift at the strobe."""
+    """Done time, final code, each pass's result, and the replica at the strobes."""
+    missing = [name for name in WAVES if name not in waves]
+    pairs = [name for name in waves if name.endswith("[vds]") and name.replace("[vds]", "[vdsat]") in waves]
+    if missing or not pairs:
+        raise BenchError(f"the record lacks {', '.join(missing) or 'the output devices Vds and Vdsat'}")
     half = env["vdd"] / 2
     release = crossings(time, waves["v(rst_n)"], half)
     done = crossings(time, waves["v(done)"], half)
@@ -85,21 +119,26 @@ def search_result(env, time, waves):
     settle = done[0] + 4 * PERIOD
     code = sum(int(at(time, waves[f"v(l_c{bit})"], settle) > half) << bit for bit in range(5))
 
-    # Each decision is the latched comparator output at the rising edge after the strobe
+    # Read every trial at its strobe, and its decision latched at the next rising edge
     strobes = crossings(time, waves["v(l_strobe)"], half)
-    if len(strobes) != 10:
-        raise BenchError(f"{len(strobes)} strobes, 10 expected")
-    passes, drift, trials = [0, 0], 0.0, []
+    if len(strobes) != 2 * TRIALS:
+        raise BenchError(f"{len(strobes)} strobes, {2 * TRIALS} expected")
     residue = waves["v(xdut.repp)"] - waves["v(xdut.repn)"]
     threshold = waves["v(xdut.thh)"] - waves["v(xdut.thl)"]
+    lowest = np.minimum(waves["v(xdut.repp)"], waves["v(xdut.repn)"])
+    devices = [(name, name.replace("[vds]", "[vdsat]")) for name in pairs]
+    trials, drift, settling = [], 0.0, 0.0
     for k, strobe in enumerate(strobes):
         register = clocks[clocks > strobe][0]
-        keep = (at(time, waves["v(dec)"], register - 0.2e-9) > half) != (at(time, waves["v(l_chop)"], strobe) > half)
+        chopped = at(time, waves["v(l_chop)"], strobe) > half
+        keep = (at(time, waves["v(dec)"], register - 0.2e-9) > half) != chopped
         trial = sum(int(at(time, waves[f"v(l_c{bit})"], strobe) > half) << bit for bit in range(5))
-        if k < 5:
-            trials.append((trial, at(time, residue, strobe), at(time, threshold, strobe)))
-        passes[k // 5] |= int(keep) << (4 - k % 5)
+        margin = min(at(time, waves[drain], strobe) - at(time, waves[saturation], strobe) for drain, saturation in devices)
+        trials.append({"code": trial, "keep": keep, "chop": chopped, "residue": at(time, residue, strobe),
+                       "threshold": at(time, threshold, strobe), "low": at(time, lowest, strobe), "margin": margin})
         drift = max(drift, abs(at(time, residue, register - 0.2e-9) - at(time, residue, strobe)))
+        for plate in ("v(xdut.xrep.platep)", "v(xdut.xrep.platen)"):
+            settling = max(settling, abs(at(time, waves[plate], register - 0.2e-9) - at(time, waves[plate], strobe)))
 
     # Power while filtering, after the tuning loop has stopped
     window = (time > settle) & (time < settle + 10 * PERIOD)
@@ -108,26 +147,77 @@ def search_result(env, time, waves):
     supply = -np.trapezoid(waves["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
     reference = -np.trapezoid(waves["i(vvref)"][window], time[window]) / (time[window][-1] - time[window][0])
     power = env["vdd"] * supply + fixture.VREF * reference
-    values = {"code": code, "pass1_code": passes[0], "pass2_code": passes[1], "done_cycles": done_cycles,
-              "strobe_drift_mv": drift * 1e3, "power_mw": power * 1e3}
+
+    results = pass_results(trials)
+    if code != search_code(results):
+        raise BenchError(f"code {code} on the lines is not the search's {search_code(results)} from passes {results}")
+    decision = [trial for k, trial in enumerate(trials) if k % TRIALS >= WHOLE_TRIALS]
+    values = {"code": code, "pass1_code": search_code([results[0]] * 2), "pass2_code": search_code([results[1]] * 2),
+              "pass1_result": results[0], "pass2_result": results[1], "done_cycles": done_cycles,
+              "strobe_drift_mv": drift * 1e3, "plate_settle_mv": settling * 1e3,
+              "rep_low_v": min(trial["low"] for trial in trials),
+              "rep_margin_mv": min(trial["margin"] for trial in decision) * 1e3, "power_mw": power * 1e3}
     trip = trip_code(trials)
     if trip is None:
-        print("no two trials of the first pass bracket the threshold, so the trip code is not interpolated")
+        print("no two whole-code trials of a pass bracket the threshold, so the trip code is not interpolated")
     else:
         values["trip_code"] = trip
     return values
 
 
+def pass_results(trials):
+    """Each pass's 7-bit result 4 n + f from its five whole-code and two fractional decisions."""
+    if len(trials) != 2 * TRIALS:
+        raise BenchError(f"{len(trials)} trials, {2 * TRIALS} expected")
+    results = []
+    for number in range(2):
+        own = trials[number * TRIALS:(number + 1) * TRIALS]
+        if any(trial["chop"] != bool(number) for trial in own):
+            raise BenchError(f"pass {number + 1} does not hold the chop at {number}")
+        whole = 0
+        for k, trial in enumerate(own[:WHOLE_TRIALS]):
+            bit = 1 << (WHOLE_TRIALS - 1 - k)
+            if trial["code"] != whole | bit:
+                raise BenchError(f"pass {number + 1}, trial {k + 1} tried code {trial['code']}, not {whole | bit}")
+            whole |= bit if trial["keep"] else 0
+        fraction = 2 * int(own[WHOLE_TRIALS]["keep"]) + int(own[WHOLE_TRIALS + 1]["keep"])
+        results.append(4 * whole + fraction)
+    return results
+
+
+def search_code(results):
+    """The code from the sum of both passes, rounded half up on the 1/8 grid and clamped at 31."""
+    if len(results) != 2 or any(not 0 <= result <= 127 for result in results):
+        raise BenchError(f"pass results {results} are not two 7-bit numbers")
+    return min((sum(results) + 5) >> 3, 31)
+
+
 def trip_code(trials):
-    """Code at which the first pass's residue meets the threshold, with the residue taken as 1/C(code)."""
-    above = [(code, r / t) for code, r, t in trials if r > t]
-    below = [(code, r / t) for code, r, t in trials if r <= t]
-    if not above or not below:
-        return None
-    (c0, q0), (c1, q1) = max(above), min(below)
-    # (28 + code) is proportional to 1 / residue, so 1 / ratio is linear in the code
-    y0, y1 = 1 / q0, 1 / q1
-    return c0 + (c1 - c0) * (1 - y0) / (y1 - y0)
+    """Mean over the passes of the code at which the replica meets the threshold.
+
+    Only whole-code trials count, because the fractional ones add the plate's charge. The magnitude of
+    the residue goes as 1 / C(code), so 1 / ratio is linear in the code. A pass whose trials do not
+    bracket the threshold is left out.
+    """
+    trips = []
+    for number in range(2):
+        own = [trial for k, trial in enumerate(trials) if k // TRIALS == number and k % TRIALS < WHOLE_TRIALS]
+        ratios = [(trial["code"], abs(trial["residue"]) / trial["threshold"]) for trial in own]
+        above = [(code, ratio) for code, ratio in ratios if ratio > 1]
+        below = [(code, ratio) for code, ratio in ratios if ratio <= 1]
+        if not above or not below:
+            continue
+        (c0, q0), (c1, q1) = max(above), min(below)
+        y0, y1 = 1 / q0, 1 / q1
+        trips.append(c0 + (c1 - c0) * (1 - y0) / (y1 - y0))
+    return sum(trips) / len(trips) if trips else None
+
+
+def ideal_code(code, corner):
+    """Code at which the filter would sit at 2.0 MHz, from its corner at the code found."""
+    if not 0 <= code <= 31 or not corner > 0:
+        raise BenchError(f"no ideal code from code {code} and corner {corner}")
+    return (28 + code) * corner / TARGET - 28
 
 
 def response(env, code):
@@ -161,8 +251,12 @@ def main():
     pair_ac, freq, gain, noise = response(env, values["code"])
     if not math.isclose(pair_tran, pair_ac, rel_tol=1e-9, abs_tol=1e-12):
         raise BenchError(f"the two decks drew different mismatch samples (input pair Vth {pair_tran} and {pair_ac})")
-    values |= {"f3db_mhz": corner_3db(freq, gain) / 1e6, "atten_10mhz_db": attenuation_db(freq, gain, 10e6),
-               "passband_db": 20 * math.log10(gain[0]), "noise_uvrms": noise * 1e6, "pair_vth_v": pair_tran}
+    corner = corner_3db(freq, gain)
+    values |= {"f3db_mhz": corner / 1e6, "atten_10mhz_db": attenuation_db(freq, gain, 10e6),
+               "passband_db": 20 * math.log10(gain[0]), "noise_uvrms": noise * 1e6, "pair_vth_v": pair_tran,
+               "ideal_code": ideal_code(values["code"], corner)}
+    if "trip_code" in values:
+        values["trip_error"] = values["trip_code"] - values["ideal_code"]
     fixture.report(values)
 
 

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 * Reference and ladder, loaded by the replica's two R_rep
 vref vref_src 0 1.2
 rvref vref_src vref 100
-xlad vref vcm thh thl 0 lakro_ladder
+xlad vref vcm thh thl plus1 plus2 plus3 minus1 minus2 minus3 0 lakro_ladder
 xrep_p thh rep_mid 0 sky130_fd_pr__res_high_po w=1.41 l=31.74
 xrep_n rep_mid thl 0 sky130_fd_pr__res_high_po w=1.41 l=31.74
 
@@ -22,7 +22,7 @@ xrep_n rep_mid thl 0 sky130_fd_pr__res_high_po w=1.41 l=31.74
 * until the second strobe half a period later, as in the search
 vshift shift 0 0
 vfirst first 0 0.55
-vsecond second 0 0.6
+vsecond second 0 0.5
 bprofile profile 0 v={min(max((time - 23.23n) / 38.4615n, 0), 1)}
 bfirst_weight first_weight 0 v={min(max((21n - time) / 1n, 0), 1)}
 bdiff diff 0 v={v(first) * v(first_weight) + v(second) * v(profile)}
@@ -70,7 +70,7 @@ let chop_state = 0
 repeat 2
   let shift = 0
   repeat 3
-    let center = 0.6 * (1 - 2 * chop_state)
+    let center = 0.5 * (1 - 2 * chop_state)
     let low = center - 0.02
     let high = center + 0.02
     let cm_value = shifts[shift]

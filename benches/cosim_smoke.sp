@@ -5,7 +5,7 @@ LAKRO search logic through d_cosim against a behavioural replica
 .param rho=1.0
 .param offset_mv=0
 .param cu=125f
-.param rrep={rho * period / (40.5 * cu)}
+.param rrep={rho * period / (40 * cu)}
 
 vdd vdd 0 {vdd}
 
@@ -20,23 +20,27 @@ crst rst_n 0 50f
 * Search logic through d_cosim
 acal_in [clk rst_n dec] [cal_clk cal_rst_n cal_cmp] lakro_cal_in
 .model lakro_cal_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-acal [cal_cmp cal_rst_n cal_clk] [cal_done cal_c4 cal_c3 cal_c2 cal_c1 cal_c0 cal_calen cal_strobe
-+ cal_chop cal_int cal_rst] lakro_cal
+acal [cal_cmp cal_rst_n cal_clk] [cal_p6 cal_p5 cal_p4 cal_p3 cal_p2 cal_p1 cal_p0 cal_done cal_c4 cal_c3
++ cal_c2 cal_c1 cal_c0 cal_calen cal_strobe cal_chop cal_int cal_rst] lakro_cal
 .model lakro_cal d_cosim(simulation="build/rtl/lakro_cal_cosim.so" delay=100p)
-acal_out [cal_done cal_c4 cal_c3 cal_c2 cal_c1 cal_c0 cal_calen cal_strobe cal_chop cal_int cal_rst]
-+ [done l_c4 l_c3 l_c2 l_c1 l_c0 l_calen l_strobe l_chop l_int l_rst] lakro_cal_out
+acal_out [cal_p6 cal_p5 cal_p4 cal_p3 cal_p2 cal_p1 cal_p0 cal_done cal_c4 cal_c3 cal_c2 cal_c1 cal_c0
++ cal_calen cal_strobe cal_chop cal_int cal_rst] [l_plate6 l_plate5 l_plate4 l_plate3 l_plate2 l_plate1 l_plate0
++ done l_c4 l_c3 l_c2 l_c1 l_c0 l_calen l_strobe l_chop l_int l_rst] lakro_cal_out
 .model lakro_cal_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f
 + t_rise=100p t_fall=100p)
 
 * Replica stand-in, only for this deck
-* The charge of one reference period on 1 pF is divided by C(code), and the chopped pass inverts the
-* residue as the swapped replica input and thresholds do.
+* The charge of one reference period on 1 pF is divided by C(code), plate B adds (index - 3) quarters
+* of a unit's charge at the threshold, and the chopped pass inverts the residue as the swapped
+* replica input and thresholds do.
 bint 0 charge i={0.6 / rrep * v(l_int) / vdd}
 ccharge charge 0 1p
 srst charge 0 l_rst 0 reset_switch
 .model reset_switch sw(vt={vdd / 2} vh=0 ron=10 roff=1e12)
 bcode code 0 v={(v(l_c0) + 2 * v(l_c1) + 4 * v(l_c2) + 8 * v(l_c3) + 16 * v(l_c4)) / vdd}
-brep rep 0 v={v(charge) * 1p / ((28 + v(code)) * cu)}
+bplate plate 0 v={(v(l_plate1) + 2 * v(l_plate2) + 3 * v(l_plate3) + 4 * v(l_plate4) + 5 * v(l_plate5)
++ + 6 * v(l_plate6)) / vdd - 3}
+brep rep 0 v={(v(charge) * 1p / cu + (1 - 2 * v(l_chop) / vdd) * 0.6 * v(plate) / 4) / (28 + v(code))}
 bresidue residue 0 v={(1 - 2 * v(l_chop) / vdd) * (v(rep) - 0.6) + offset_mv * 1m}
 
 * Comparator stand-in, held by a latch while strobe is low
@@ -51,10 +55,10 @@ adec [dec_d] [dec] dec_out
 .model dec_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f
 + t_rise=100p t_fall=100p)
 
-.tran 50p 2.1u
+.tran 50p 2.8u
 
 .control
-save clk rst_n done l_c0 l_c1 l_c2 l_c3 l_c4 l_strobe l_chop l_int l_rst l_calen dec rep code
+save clk rst_n done l_c0 l_c1 l_c2 l_c3 l_c4 l_strobe l_chop l_int l_rst l_calen dec rep code plate
 set period = 38.4615e-9
 run
 
@@ -90,27 +94,32 @@ end
 let window_ns = (int_fall - int_rise) * 1e9
 print window_ns
 
-* Reconstruct each pass from the trial codes and the decisions
+* Reconstruct each pass from its decisions: five whole-code bits, then two fractional ones
 let pass1 = 0
 let pass2 = 0
 let trial = 0
-repeat 10
-  let edge = t_first_edge + (16 + 3 * trial + 2.5) * $period
-  meas tran trial_code find v(code) at=$&edge
+repeat 14
   let edge = t_first_edge + (16 + 3 * trial + 3) * $period - 0.2e-9
   meas tran decision find v(dec) at=$&edge
-  let kept = floor(trial_code + 0.5)
-  let bit = 2 ^ (4 - (trial % 5))
-  if trial >= 5
-    if decision > 0.9
-      let kept = kept - bit
-    end
-    let pass2 = kept
+  let kept = 0
+  if decision > 0.9
+    let kept = 1
+  end
+  if trial >= 7
+    let kept = 1 - kept
+  end
+  let step = trial % 7
+  let weight = 2 ^ (6 - step)
+  if step = 5
+    let weight = 2
+  end
+  if step = 6
+    let weight = 1
+  end
+  if trial >= 7
+    let pass2 = pass2 + kept * weight
   else
-    if decision < 0.9
-      let kept = kept - bit
-    end
-    let pass1 = kept
+    let pass1 = pass1 + kept * weight
   end
   let trial = trial + 1
 end

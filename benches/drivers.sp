@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 vlogic lsrc 0 pulse(0 {vdd} 1n 100p 100p 5n 12n)
 rlogic lsrc l 100
 
-xdut l l l l l l l l l l rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb
-+ d0 d1 d2 d3 d4 vdd 0 lakro_drivers
+xdut l l l l l l l l l l l l l l l l l rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb
++ d0 d1 d2 d3 d4 plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b
++ plate6b vdd 0 lakro_drivers
 
 * phase line loads
 crep_rst rep_rst 0 60f
@@ -22,6 +23,22 @@ cstrobeb strobeb 0 40f
 ccal_en cal_en 0 20f
 ccal_enb cal_enb 0 20f
 
+* plate select loads, two mux gates plus 200 um of wire
+cplate0 plate0 0 30f
+cplate1 plate1 0 30f
+cplate2 plate2 0 30f
+cplate3 plate3 0 30f
+cplate4 plate4 0 30f
+cplate5 plate5 0 30f
+cplate6 plate6 0 30f
+cplate0b plate0b 0 50f
+cplate1b plate1b 0 50f
+cplate2b plate2b 0 50f
+cplate3b plate3b 0 50f
+cplate4b plate4b 0 50f
+cplate5b plate5b 0 50f
+cplate6b plate6b 0 50f
+
 * code line loads, switch gates plus 1 mm of wire
 cd0 d0 0 0.16p
 cd1 d1 0 0.22p
@@ -30,7 +47,7 @@ cd3 d3 0 0.60p
 cd4 d4 0 1.10p
 
 .control
-save l rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4 vdd
+save l rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4 vdd plate0 plate0b plate1 plate1b plate2 plate2b plate3 plate3b plate4 plate4b plate5 plate5b plate6 plate6b
 tran 1p 11n
 meas tran supply find v(vdd) at=0.5n
 let low = 0.1 * supply
@@ -42,7 +59,7 @@ let mismatch = 0
 let skew = 0
 
 * edges and delays of every output
-foreach out rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4
+foreach out rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4 plate0 plate0b plate1 plate1b plate2 plate2b plate3 plate3b plate4 plate4b plate5 plate5b plate6 plate6b
   meas tran rise_$out trig v($out) val=$&low rise=1 targ v($out) val=$&high rise=1
   meas tran fall_$out trig v($out) val=$&high fall=1 targ v($out) val=$&low fall=1
   meas tran up_$out trig v(l) val=$&mid cross=1 targ v($out) val=$&mid cross=1

@@ -12,7 +12,9 @@ LEVELS = ["lakro_rchain", "lakro_intcore", "lakro_inpole", "lakro_leapfrog", "la
 PERIOD = 1 / 26e6
 VREF = 1.2
 VCM_IN = 0.5
-LOGIC_LINES = ["l_rst", "l_int", "l_chop", "l_strobe", "l_calen", "l_c0", "l_c1", "l_c2", "l_c3", "l_c4"]
+LOGIC_LINES = ["l_rst", "l_int", "l_chop", "l_strobe", "l_calen", "l_c0", "l_c1", "l_c2", "l_c3", "l_c4",
+               "l_plate0", "l_plate1", "l_plate2", "l_plate3", "l_plate4", "l_plate5", "l_plate6"]
+PLATE_VCM = 3
 PAIR_DEVICE = "@m.xdut.xlf.xint1.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]"
 
 
@@ -125,9 +127,14 @@ def surroundings(env, drive="quiet"):
         "cloadn outn 0 1p",
         "rload outp outn 50k noisy=0",
         "* Channel",
-        "xdut vdd 0 inp inn outp outn vref vcm " + " ".join(LOGIC_LINES) + " dec lakro_top",
+        f"xdut {top_ports()} lakro_top",
     ]
     return "\n".join(lines) + "\n"
+
+
+def top_ports():
+    """Nodes of lakro_top in its port order, the supply's return at ground."""
+    return "vdd 0 inp inn outp outn vref vcm " + " ".join(LOGIC_LINES) + " dec"
 
 
 def held_logic(vdd, levels):
@@ -136,8 +143,10 @@ def held_logic(vdd, levels):
 
 
 def code_levels(code, **others):
+    """Logic levels with the code on the banks and plate B at vcm; others override any line."""
     levels = {f"l_c{bit}": (code >> bit) & 1 for bit in range(5)}
-    return {"l_rst": 0, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 0} | levels | others
+    plates = {f"l_plate{index}": int(index == PLATE_VCM) for index in range(7)}
+    return {"l_rst": 0, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 0} | levels | plates | others
 
 
 def run_ngspice(folder, deck_name, text, minutes=20):

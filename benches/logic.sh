@@ -32,5 +32,6 @@ echo "running the logic bench"
 "$run/verilator/obj/tb" > "$run/verilator/run.log" 2>&1 || { tail -30 "$run/verilator/run.log"; fail "the logic bench did not run"; }
 grep -v '^- ' "$run/verilator/run.log"
 grep -q '^cases = [0-9]' "$run/verilator/run.log" || fail "the logic bench printed no cases"
+grep -q '^worst_step = [0-9]' "$run/verilator/run.log" || fail "the logic bench printed no worst_step"
 tail -n 20 "$run/verilator/run.log" | grep -q '^failures = [0-9]' || fail "the logic bench printed no failures"
 exit 0

@@ -26,8 +26,7 @@ TARGETS_BY_LABEL = {label: instance for label, _, instance, _ in TARGETS}
 CORE_PORTS = ["vinp", "vinn", "voutp", "voutn", "drvp", "drvn"]
 
 # Filtering state at code 12 with the replica held in reset, so every node has a DC path
-LOGIC = {"l_rst": 1, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 1,
-         "l_c0": 0, "l_c1": 0, "l_c2": 1, "l_c3": 1, "l_c4": 0}
+LOGIC = fixture.code_levels(12, l_rst=1, l_calen=1)
 
 # Four excitations: differential and common mode, voltage and current
 RUNS = [("dmv", "v", -1), ("dmi", "i", -1), ("cmv", "v", 1), ("cmi", "i", 1)]
@@ -83,7 +82,7 @@ def deck(label, parent, path, header, netlist, folder):
     variant = folder / f"probe_{label}.spice"
     includes = [f".include {header}", f".include {netlist}"]
     includes += [f".include {file}" for file in fixture.level_files(netlist, replaced={parent: variant})]
-    ports = "vdd 0 inp inn outp outn vref vcm l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4 dec"
+    ports = fixture.top_ports()
     lines = [f"* LAKRO loop gain of {path}.{TARGETS_BY_LABEL[label]}", *includes, "",
              "* Supply, reference and source", "vdd vdd 0 {vdd}", "vref vrefs 0 1.2", "rref vrefs vref 100",
              "vin ins 0 {5*1.2/12}", "rinp ins inp 100", "rinn ins inn 100", "",

@@ -24,8 +24,7 @@ LATCH_HOLD = 2e-6
 LATCH_WINDOW = 10e-6
 
 # Filtering state at code 12 (01100) with the replica in reset
-LOGIC = {"l_rst": 1, "l_int": 0, "l_chop": 0, "l_strobe": 0, "l_calen": 0,
-         "l_c0": 0, "l_c1": 0, "l_c2": 1, "l_c3": 1, "l_c4": 0}
+LOGIC = fixture.code_levels(12, l_rst=1)
 
 # Probes, by instance path in the top
 REFERENCE = "@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]"
@@ -111,7 +110,7 @@ def deck(run, header, netlist, vdd):
             lines.append(f"v{name} {name} 0 {ramp(vdd, 100e-12, rise + CAL_DELAY)}")
         else:
             lines.append(f"v{name} {name} 0 {ramp(vdd, rise) if level else 0}")
-    ports = "vdd 0 inp inn outp outn vref vcm l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4 dec"
+    ports = fixture.top_ports()
     lines += ["", f"xdut {ports} lakro_top", ""]
 
     if run == "latch":

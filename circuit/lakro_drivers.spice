@@ -40,8 +40,18 @@ xp3c outb c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=3.48 as=3.48 pd=
 
 .ends lakro_drivers_pair
 
+* Plate B mux select, true and complement
+.subckt lakro_drivers_select in out outb vdd vss
+xn1 outb in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xp1 outb in vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16
+xn2 out outb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=12.58 ps=12.58
+.ends lakro_drivers_select
+
 .subckt lakro_drivers l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4
-+ rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4 vdd vss
++ l_plate0 l_plate1 l_plate2 l_plate3 l_plate4 l_plate5 l_plate6
++ rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4
++ plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b plate6b vdd vss
 
 * phase lines
 xrep_rst l_rst rep_rst rep_rstb vdd vss lakro_drivers_pair
@@ -75,5 +85,14 @@ xnc4a c4b l_c4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xpc4a c4b l_c4 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 xnc4b d4 c4b vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.17 as=2.17 pd=26.3 ps=26.3
 xpc4b d4 c4b vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=4 ad=6.52 as=6.52 pd=74.3 ps=74.3
+
+* plate B selects
+xplate0 l_plate0 plate0 plate0b vdd vss lakro_drivers_select
+xplate1 l_plate1 plate1 plate1b vdd vss lakro_drivers_select
+xplate2 l_plate2 plate2 plate2b vdd vss lakro_drivers_select
+xplate3 l_plate3 plate3 plate3b vdd vss lakro_drivers_select
+xplate4 l_plate4 plate4 plate4b vdd vss lakro_drivers_select
+xplate5 l_plate5 plate5 plate5b vdd vss lakro_drivers_select
+xplate6 l_plate6 plate6 plate6b vdd vss lakro_drivers_select
 
 .ends lakro_drivers

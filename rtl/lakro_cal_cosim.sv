@@ -2,7 +2,7 @@
 
 module lakro_cal_cosim (
     input  logic [2:0]  din,   // {cmp, rst_n, clk}
-    output logic [10:0] dout   // {done, code[4:0], cal_en, strobe, chop, rep_int, rep_rst}
+    output logic [17:0] dout   // {plate[6:0], done, code[4:0], cal_en, strobe, chop, rep_int, rep_rst}
 );
 
   logic       rep_rst;
@@ -10,6 +10,7 @@ module lakro_cal_cosim (
   logic       chop;
   logic       strobe;
   logic       cal_en;
+  logic [6:0] plate;
   logic [4:0] code;
   logic       done;
 
@@ -22,10 +23,11 @@ module lakro_cal_cosim (
       .chop   (chop),
       .strobe (strobe),
       .cal_en (cal_en),
+      .plate  (plate),
       .code   (code),
       .done   (done)
   );
 
-  assign dout = {done, code, cal_en, strobe, chop, rep_int, rep_rst};
+  assign dout = {plate, done, code, cal_en, strobe, chop, rep_int, rep_rst};
 
 endmodule

@@ -13,7 +13,9 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 PERIOD = 1 / 26e6
 VREF = 1.2
 VREF_SOURCE = 100.0
-TAP_HIGH, TAP_LOW = 0.80, 0.20
+# The taps put the replica's decision at vcm +-0.25 V, the filter's own swing at 1 Vppd, because at
+# +-0.30 V the replica's output stage came within 24 mV of triode at fast_hot.
+TAP_HIGH, TAP_LOW = 0.75, 0.25
 LADDER_CURRENT = 50e-6
 REPLICA_RESISTOR = 7.6e3
 OFFSET_3SIGMA = 5e-3
@@ -76,6 +78,18 @@ def main():
     print(f"  chosen {width:g}/{length:g} um ({width * length:.1f} um2) for the sum settling: sigma "
           f"{sigma * 1e3:.1f} mV, 3 sigma {3 * sigma * 1e3:.1f} mV, which misses the target")
 
+    # Offset as a relative threshold error and in code steps at the replica
+    # The sums halve the residue, so the pair's offset moves the threshold by twice its value. Both
+    # passes then read (28 + t) / (1 +- k) - 28, and their mean sits (28 + t) k^2 / (1 - k^2) high.
+    threshold = TAP_HIGH - TAP_LOW
+    relative = 2 * 3 * sigma / threshold
+    print(f"  3 sigma threshold error k = {relative * 100:.2f}% of {threshold:.2f} V, {relative * 29.6:.2f} to "
+          f"{relative * 55.6:.2f} code steps over needed codes 1.6 to 27.6")
+    for top in (27.6, 29.0):
+        bias = (28 + top) * relative ** 2 / (1 - relative ** 2)
+        print(f"  bias of the two-pass mean at needed code {top:g}: {bias:.3f} step, worst |code - needed| below "
+              f"{0.625 + relative * 0.75 / 4 / (1 - relative) + bias:.3f} step")
+
     # Gate load on each resistive sum
     point = pfet.at(length, 10)
     gate_per_um = 10 * point["id_w"] / (2 * math.pi * point["ft"])
@@ -120,7 +134,8 @@ def main():
     middle = (TAP_HIGH - TAP_LOW) / (LADDER_CURRENT - replica_current - comparator_current)
     print(f"ladder: replica draws {replica_current * 1e6:.1f} uA, comparator {comparator_current * 1e6:.1f} uA, "
           f"string middle {(LADDER_CURRENT - replica_current - comparator_current) * 1e6:.1f} uA")
-    for name, value in (("top", top), ("middle half", middle / 2), ("bottom", bottom)):
+    # Split each middle half in four, so plate B's levels are exact eighths of the threshold
+    for name, value in (("top", top), ("middle quarter", middle / 8), ("bottom", bottom)):
         print(f"  {name}: {value / 1e3:.2f} kohm, drawn w = {RESISTOR_WIDTH} l = {resistor_length(value):.2f} um")
 
     # Decoupling of vcm

@@ -17,11 +17,12 @@ PHASE_EDGE = 100e-12
 CODE_EDGE = 0.6e-9
 
 # Load of each line in F
-PHASE = {"rep_rst": 60e-15, "rep_int": 60e-15, "chop": 80e-15, "strobe": 40e-15, "cal_en": 20e-15}
+PHASE = {"rep_rst": 60e-15, "rep_int": 60e-15, "chop": 80e-15, "strobe": 40e-15, "cal_en": 20e-15,
+         "plate": 30e-15, "plateb": 60e-15}
 CODE = {"d0": 0.16e-12, "d1": 0.22e-12, "d2": 0.35e-12, "d3": 0.60e-12, "d4": 1.10e-12}
 
 # Output stage NMOS widths in circuit/lakro_drivers.spice
-CHOSEN = {"rep_rst": 6, "rep_int": 6, "chop": 6, "strobe": 6, "cal_en": 6,
+CHOSEN = {"rep_rst": 6, "rep_int": 6, "chop": 6, "strobe": 6, "cal_en": 6, "plate": 2, "plateb": 4,
           "d0": 2, "d1": 2.5, "d2": 4, "d3": 6, "d4": 12}
 
 
@@ -49,6 +50,7 @@ def main():
 
     print("phase lines: pass gate and inverter split, then stages of 1, 2.5 and 6 um NMOS with "
           "cross-coupled keepers of a quarter strength after the first two")
+    print("plate selects: two inverters, plateb from the first and plate from the second")
 
 
 if __name__ == "__main__":

@@ -98,28 +98,141 @@ def test_margins_errors():
         stab.margins(frequency, np.full_like(gain, np.nan), "garbled")
 
 
-def replica_trials(codes, trip=12.5, threshold=0.6):
-    return [(code, threshold * (28 + trip) / (28 + code), threshold) for code in codes]
+def record(name):
+    """Waves of a calibration record on the union of its breakpoints."""
+    vectors = {}
+    for line in (ROOT / "tests" / "cases" / name).read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        words = line.split()
+        values = np.array([float(word) for word in words[1:]])
+        vectors[words[0]] = (values[0::2], values[1::2])
+    time = np.unique(np.concatenate([points[0] for points in vectors.values()]))
+    return time, {name: np.interp(time, *points) for name, points in vectors.items()}
 
 
-def test_trip_code_of_an_ideal_replica():
+def search(name):
     import cal
 
-    print("trip code of an ideal replica from the first pass's trials")
-    assert cal.trip_code(replica_trials([16, 8, 12, 14, 13])) == pytest.approx(12.5, abs=1e-9)
-    assert cal.trip_code(replica_trials([16, 8, 4, 2, 3], trip=3.7)) == pytest.approx(3.7, abs=1e-9)
+    time, waves = record(name)
+    return cal.search_result({"vdd": 1.8}, time, waves)
+
+
+@pytest.mark.parametrize("name", ["search_early.txt", "search_late.txt"])
+def test_search_of_a_known_record(name):
+    print(f"reading the search in {name}")
+    values = search(name)
+    assert values["code"] == 12
+    assert (values["pass1_result"], values["pass2_result"]) == (51, 47)
+    assert (values["pass1_code"], values["pass2_code"]) == (13, 12)
+    assert values["done_cycles"] == 59
+    assert values["trip_code"] == pytest.approx(12.3, abs=1e-6)
+    assert values["power_mw"] == pytest.approx(1.8 * 3 + 1.2 * 0.05, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["search_early.txt", "search_late.txt"])
+def test_search_takes_the_worst_trial_in_either_order(name):
+    values = search(name)
+    assert values["strobe_drift_mv"] == pytest.approx(0.070, abs=1e-6)
+    assert values["plate_settle_mv"] == pytest.approx(0.8, abs=1e-6)
+
+    # The trial at code 8 ends farthest from vcm, at (28 + 12.8) / 36 of the threshold
+    assert values["rep_low_v"] == pytest.approx(0.5 - 0.25 * 40.8 / 36, abs=1e-6)
+
+    # Of the fractional trials, the chopped pass's first, at code 12 with half a step of charge added, ends farthest
+    assert values["rep_margin_mv"] == pytest.approx((0.5 - 0.25 * 40.3 / 40 - 0.12) * 1e3, abs=1e-3)
+
+
+def test_search_needs_every_strobe_and_vector():
+    import cal
+
+    with pytest.raises(cal.BenchError, match="13 strobes"):
+        search("search_13_strobes.txt")
+    time, waves = record("search_early.txt")
+    del waves["v(dec)"]
+    with pytest.raises(cal.BenchError, match="lacks"):
+        cal.search_result({"vdd": 1.8}, time, waves)
+
+
+def trials(first, second, threshold=0.5):
+    """Fourteen trials of an offset-free replica whose two passes need these codes."""
+    made = []
+    for number, needed in enumerate((first, second)):
+        code = 0
+        for bit in (16, 8, 4, 2, 1):
+            keep = code | bit < needed
+            made.append({"code": code | bit, "keep": keep, "chop": bool(number),
+                         "residue": (1 - 2 * number) * threshold * (28 + needed) / (28 + (code | bit)),
+                         "threshold": threshold})
+            code |= bit if keep else 0
+        half = needed > code + 0.5
+        quarter = needed > code + (0.75 if half else 0.25)
+        for keep in (half, quarter):
+            made.append({"code": min(code + 1, 31), "keep": keep, "chop": bool(number), "residue": 0.0,
+                         "threshold": threshold})
+    return made
+
+
+def test_pass_results_and_code():
+    import cal
+
+    print("pass results 4 n + f and the code from their sum")
+    assert cal.pass_results(trials(12.8, 11.8)) == [51, 47]
+    assert cal.pass_results(trials(3.3, 4.1)) == [13, 16]
+    assert cal.search_code([51, 47]) == 12
+    assert cal.search_code([13, 16]) == 4
+    assert cal.search_code([127, 127]) == 31
+    assert cal.search_code([0, 0]) == 0
+
+
+def test_pass_results_reject_a_garbled_search():
+    import cal
+
+    made = trials(12.8, 11.8)
+    with pytest.raises(cal.BenchError):
+        cal.pass_results(made[:-1])
+    made[2]["code"] = 13
+    with pytest.raises(cal.BenchError):
+        cal.pass_results(made)
+    made = trials(12.8, 11.8)
+    made[9]["chop"] = False
+    with pytest.raises(cal.BenchError):
+        cal.pass_results(made)
+    with pytest.raises(cal.BenchError):
+        cal.search_code([51, 128])
+
+
+def test_trip_code_is_the_mean_of_both_passes():
+    import cal
+
+    assert cal.trip_code(trials(12.8, 11.8)) == pytest.approx(12.3, abs=1e-9)
+    assert cal.trip_code(trials(3.7, 3.7)) == pytest.approx(3.7, abs=1e-9)
 
 
 def test_trip_code_in_either_order():
     import cal
 
-    trials = replica_trials([16, 8, 12, 14, 13], trip=12.8)
-    assert cal.trip_code(trials) == pytest.approx(12.8, abs=1e-9)
-    assert cal.trip_code(trials[::-1]) == pytest.approx(12.8, abs=1e-9)
+    made = trials(12.8, 11.6)
+    reordered = made[4::-1] + made[5:7] + made[11:6:-1] + made[12:]
+    assert cal.trip_code(reordered) == pytest.approx(12.2, abs=1e-9)
 
 
 def test_trip_code_needs_a_bracket():
     import cal
 
-    assert cal.trip_code(replica_trials([16, 24, 28, 30, 31], trip=0.5)) is None
+    # Every whole-code trial kept: nothing brackets the threshold
+    assert cal.trip_code(trials(31.5, 31.5)) is None
     assert cal.trip_code([]) is None
+
+
+def test_ideal_code_from_the_corner():
+    import cal
+
+    print("the code that puts the corner at 2.0 MHz")
+    assert cal.ideal_code(12, 2.0e6) == pytest.approx(12.0)
+    assert cal.ideal_code(12, 1.987e6) == pytest.approx(40 * 1.987 / 2.0 - 28)
+    assert cal.ideal_code(3, 2.048e6) == pytest.approx(31 * 1.024 - 28)
+    with pytest.raises(cal.BenchError):
+        cal.ideal_code(12, 0.0)
+    with pytest.raises(cal.BenchError):
+        cal.ideal_code(32, 2.0e6)

@@ -11,7 +11,14 @@ module tb_lakro_cal;
   localparam real RHO_HIGH = 1.35;
   localparam int LAST_CYCLE = 70;
   localparam int DONE_LIMIT = 64;
+  localparam int FIRST_TRIAL_CYCLE = 17;
+  localparam int TRIALS = 7;
   localparam int MESSAGE_LIMIT = 20;
+  localparam logic [6:0] PLATE_VCM = 7'b0001000;
+
+  // Latch pair offset as a relative threshold error: twice the pair's 3 sigma of 13.3 mV, because
+  // the sums halve the residue, over the 0.50 V threshold.
+  localparam real OFFSET_3SIGMA = 0.0533;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -21,6 +28,7 @@ module tb_lakro_cal;
   logic       chop;
   logic       strobe;
   logic       cal_en;
+  logic [6:0] plate;
   logic [4:0] code;
   logic       done;
 
@@ -28,54 +36,75 @@ module tb_lakro_cal;
 
   always #(HALF) clk = ~clk;
 
-  // Ideal replica and comparator
-  // Levels are relative to the threshold k vref, so the trip point is 1. The trip sits at
-  // C(12.5) for rho = 1: R C(code) = rho (28 + code) Cu R0 against 40.5 Cu R0.
+  // Replica, injection and comparator
+  // Levels are relative to the threshold. The trip sits at the target, R C(12) = T for rho = 1,
+  // so a trial at code c ends at 40 / (rho (28 + c)). Plate B of side p steps by (index - 3)
+  // eighths of the threshold and side n by the opposite, which moves the differential output by
+  // (index - 3) / (4 (28 + c)).
   real        rho;
+  real        needed;
   real        offset_steps;
+  real        offset_relative;
   real        replica_level;
-  real        window;
   realtime    int_start;
   logic [4:0] int_code;
+  logic       int_chop;
   bit         replica_valid;
   int         window_errors;
   int         strobe_errors;
+  int         plate_errors;
 
   always @(posedge rep_int) begin
     int_start = $realtime;
     int_code = code;
+    int_chop = chop;
   end
 
   always @(negedge rep_int) begin
+    real window;
     window = ($realtime - int_start) / PERIOD;
     if ($realtime - int_start > PERIOD + 0.001 || $realtime - int_start < PERIOD - 0.001)
       window_errors++;
-    replica_level = window * 40.5 / (rho * (28.0 + int_code));
+    replica_level = window * 40.0 / (rho * (28.0 + int_code));
     replica_valid = !rep_rst;
   end
 
   always @(posedge rep_rst) replica_valid = 1'b0;
 
-  // A comparator offset of e steps moves the trip point to trip + e in the first pass and
-  // trip - e in the chopped pass.
+  // The plate may move only while R_rep is off the virtual ground
+  always @(plate) if (rep_int) plate_errors++;
+
+  // A latch offset adds the same amount to the residue in both chop states, so it moves the
+  // trip up in one pass and down in the other.
   always @(posedge strobe) begin
+    real output_level;
     real residue;
-    real trip;
-    if (!replica_valid || rep_rst || rep_int || code != int_code) strobe_errors++;
-    trip = 40.5 / rho - 28.0;
-    residue = chop ? 1.0 - replica_level : replica_level - 1.0;
-    cmp <= residue + offset_steps / (28.0 + trip) > 0.0;
+    int  index;
+    if (!replica_valid || rep_rst || rep_int || code != int_code || chop != int_chop) strobe_errors++;
+    index = -1;
+    for (int bit_index = 0; bit_index < 7; bit_index++) if (plate[bit_index]) index = bit_index;
+    if ($countones(plate) != 1) begin
+      plate_errors++;
+      index = 3;
+    end
+    output_level = (chop ? -replica_level : replica_level) + (index - 3) / (4.0 * (28.0 + int_code));
+    residue = chop ? output_level + 1.0 : output_level - 1.0;
+    cmp <= residue + offset_relative + offset_steps / (28.0 + needed) > 0.0;
   end
 
   // Bookkeeping
   int failures = 0;
   int cases = 0;
+  int offset_runs = 0;
   int offset_cases = 0;
   int offset_failures = 0;
   int offset_failures_quarter = 0;
   int offset_failures_half = 0;
-  int exact_misses = 0;
-  real exact_worst = 0.0;
+  real worst_step = 0.0;
+  real worst_step_quiet = 0.0;
+  real worst_step_steps = 0.0;
+  real worst_step_relative = 0.0;
+  string worst_case = "none";
   int worst_done = 0;
   int messages = 0;
 
@@ -88,25 +117,48 @@ module tb_lakro_cal;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // Output checks for one cycle after the release
-  function automatic int check_cycle(input int cycle, input logic [4:0] decided, input int final_code);
-    int k, trial, m, bit_index;
+  function automatic logic [6:0] plate_at(input int shift, input bit chopped);
+    return chopped ? (PLATE_VCM >> shift) : (PLATE_VCM << shift);
+  endfunction
+
+  function automatic int final_code_of(input int first, input int second);
+    int mean;
+    mean = (first + second + 5) / 8;
+    return mean > 31 ? 31 : mean;
+  endfunction
+
+  // Expected outputs in one cycle after the release
+  function automatic int check_cycle(input int cycle, input logic [4:0] decided, input int whole,
+                                     input bit fraction_first, input int final_code);
+    int k, trial, step, phase, shift;
+    bit chopped;
     logic [4:0] expected_code;
+    logic [6:0] expected_plate;
     int errors = 0;
-    if (cycle <= 16) begin
-      if (!(cal_en && rep_rst && !rep_int && !chop && !done && code == 5'd12)) errors++;
-    end else if (cycle <= 46) begin
-      k = cycle - 17;
+    if (cycle < FIRST_TRIAL_CYCLE) begin
+      if (!(cal_en && rep_rst && !rep_int && !chop && !done && code == 5'd12 && plate == PLATE_VCM)) errors++;
+    end else if (cycle < FIRST_TRIAL_CYCLE + 6 * TRIALS) begin
+      k = cycle - FIRST_TRIAL_CYCLE;
       trial = k / 3;
-      m = k % 3;
-      bit_index = 4 - trial % 5;
-      expected_code = decided | (5'd1 << bit_index);
+      phase = k % 3;
+      step = trial % TRIALS;
+      chopped = trial >= TRIALS;
+      expected_plate = PLATE_VCM;
+      if (step < 5) begin
+        expected_code = decided | (5'd1 << (4 - step));
+      end else begin
+        expected_code = whole == 31 ? 5'd31 : 5'(whole + 1);
+        shift = step == 5 ? 2 : (fraction_first ? 1 : 3);
+        if (whole == 31) expected_plate = plate_at(4 - shift, !chopped);
+        else expected_plate = plate_at(shift, chopped);
+        if (phase != 2) expected_plate = PLATE_VCM;
+      end
       if (!cal_en || done) errors++;
-      if (chop != (trial >= 5)) errors++;
-      if (rep_rst != (m == 0) || rep_int != (m == 1)) errors++;
-      if (code != expected_code) errors++;
+      if (chop != chopped) errors++;
+      if (rep_rst != (phase == 0) || rep_int != (phase == 1)) errors++;
+      if (code != expected_code || plate != expected_plate) errors++;
     end else begin
-      if (!done || cal_en || rep_rst || rep_int || chop || code != final_code[4:0]) errors++;
+      if (!done || cal_en || rep_rst || rep_int || chop || plate != PLATE_VCM || code != final_code[4:0]) errors++;
     end
     if (strobe) errors++;
     return errors;
@@ -114,30 +166,40 @@ module tb_lakro_cal;
 
   // Reset values
   function automatic int check_reset();
-    return (code != 5'd12 || cal_en || rep_rst || rep_int || chop || strobe || done) ? 1 : 0;
+    return (code != 5'd12 || plate != PLATE_VCM || cal_en || rep_rst || rep_int || chop || strobe || done) ? 1 : 0;
   endfunction
 
-  // Run one calibration and check it
-  task automatic calibrate(input real rho_in, input real offset_in, output int final_code,
-                           output int pass_codes[2], output int checks_failed);
+  // Run one calibration and check its sequence, its arithmetic and its timing
+  task automatic calibrate(input real rho_in, input real steps_in, input real relative_in, output int final_code,
+                           output int results[2], output int checks_failed);
     logic [4:0] decided;
+    int whole;
+    bit fraction_first;
     int done_cycle;
     int errors;
     int sequence_errors;
+    int expected_final;
     bit keep;
     int trial;
+    int step;
 
     rho = rho_in;
-    offset_steps = offset_in;
+    needed = 40.0 / rho_in - 28.0;
+    offset_steps = steps_in;
+    offset_relative = relative_in;
     window_errors = 0;
     strobe_errors = 0;
+    plate_errors = 0;
     sequence_errors = 0;
     checks_failed = 0;
     decided = '0;
+    whole = 0;
+    fraction_first = 1'b0;
     done_cycle = 0;
     final_code = -1;
-    pass_codes[0] = -1;
-    pass_codes[1] = -1;
+    expected_final = -1;
+    results[0] = -1;
+    results[1] = -1;
 
     // Hold reset over two edges, then release between edges
     rst_n = 1'b0;
@@ -156,21 +218,27 @@ module tb_lakro_cal;
         done_cycle = cycle;
         final_code = int'(code);
       end
-      errors = check_cycle(cycle, decided, final_code);
+      errors = check_cycle(cycle, decided, whole, fraction_first, expected_final);
 
       // Strobe only in the second half of a hold cycle
       @(negedge clk);
       #(0.01);
-      if (cycle >= 17 && cycle <= 46 && (cycle - 17) % 3 == 2) begin
+      if (cycle >= FIRST_TRIAL_CYCLE && cycle < FIRST_TRIAL_CYCLE + 6 * TRIALS
+          && (cycle - FIRST_TRIAL_CYCLE) % 3 == 2) begin
         if (!strobe) errors++;
         #(HALF / 2.0);
-        trial = (cycle - 17) / 3;
-        keep = cmp ^ (trial >= 5);
-        if (!keep) decided = code & ~(5'd1 << (4 - trial % 5));
-        else decided = code;
-        if (trial % 5 == 4) begin
-          pass_codes[trial / 5] = int'(decided);
+        trial = (cycle - FIRST_TRIAL_CYCLE) / 3;
+        step = trial % TRIALS;
+        keep = cmp ^ (trial >= TRIALS);
+        if (step < 5) begin
+          decided = keep ? code : code & ~(5'd1 << (4 - step));
+          if (step == 4) whole = int'(decided);
+        end else if (step == 5) begin
+          fraction_first = keep;
+        end else begin
+          results[trial / TRIALS] = 4 * whole + 2 * int'(fraction_first) + int'(keep);
           decided = '0;
+          if (trial / TRIALS == 1) expected_final = final_code_of(results[0], results[1]);
         end
       end else if (strobe) begin
         errors++;
@@ -178,17 +246,17 @@ module tb_lakro_cal;
 
       if (errors != 0) begin
         if (sequence_errors == 0)
-          report($sformatf("rho %.4f offset %.2f: outputs off the sequence in cycle %0d", rho_in,
-                           offset_in, cycle));
+          report($sformatf("rho %.4f offset %.3f step %.4f relative: outputs off the sequence in cycle %0d",
+                           rho_in, steps_in, relative_in, cycle));
         sequence_errors++;
       end
     end
 
     // Count each kind of check once
     if (sequence_errors != 0) checks_failed++;
-    if (window_errors != 0 || strobe_errors != 0) begin
-      report($sformatf("rho %.4f: %0d windows not one period, %0d strobes off the held residue",
-                       rho_in, window_errors, strobe_errors));
+    if (window_errors != 0 || strobe_errors != 0 || plate_errors != 0) begin
+      report($sformatf("rho %.4f: %0d windows not one period, %0d strobes off the held residue, %0d plate errors",
+                       rho_in, window_errors, strobe_errors, plate_errors));
       checks_failed++;
     end
     if (done_cycle == 0 || done_cycle > DONE_LIMIT) begin
@@ -196,32 +264,71 @@ module tb_lakro_cal;
       checks_failed++;
     end
     if (done_cycle > worst_done) worst_done = done_cycle;
-    if (final_code != (pass_codes[0] + pass_codes[1] + 1) / 2) begin
-      report($sformatf("rho %.4f: code %0d is not the rounded mean of %0d and %0d", rho_in,
-                       final_code, pass_codes[0], pass_codes[1]));
+    if (final_code != expected_final) begin
+      report($sformatf("rho %.4f: code %0d is not min((%0d + %0d + 5) / 8, 31)", rho_in, final_code, results[0],
+                       results[1]));
       checks_failed++;
+    end
+  endtask
+
+  // Calibrate once with an offset and record the error against the needed code
+  task automatic offset_case(input real rho_in, input real steps_in, input real relative_in, input bit in_sweep);
+    int final_code;
+    int results[2];
+    int checks_failed;
+    real error;
+    calibrate(rho_in, steps_in, relative_in, final_code, results, checks_failed);
+    failures += checks_failed;
+    offset_runs++;
+    error = absolute(final_code - needed);
+    if (error > worst_step) begin
+      worst_step = error;
+      worst_case = $sformatf("needed %.3f, offset %.3f step %.4f relative, code %0d (passes %0d and %0d)",
+                             needed, steps_in, relative_in, final_code, results[0], results[1]);
+    end
+    if (relative_in != 0.0) begin
+      if (error > worst_step_relative) worst_step_relative = error;
+    end else begin
+      if (error > worst_step_steps) worst_step_steps = error;
+    end
+
+    // Offsets of a quarter and a half step over the RC sweep
+    if (!in_sweep || relative_in != 0.0 || (absolute(steps_in) != 0.25 && absolute(steps_in) != 0.5)) return;
+    offset_cases++;
+    if (error > 0.5 + 1e-9) begin
+      offset_failures++;
+      if (absolute(steps_in) < 0.3) offset_failures_quarter++;
+      else offset_failures_half++;
     end
   endtask
 
   initial begin
     int final_code;
-    int pass_codes[2];
+    int results[2];
     int checks_failed;
-    real ideal;
-    real exact;
-    static real offsets[4] = '{0.25, -0.25, 0.5, -0.5};
+    real rho_point;
+    real error;
+    static real step_offsets[8] = '{0.125, -0.125, 0.25, -0.25, 0.375, -0.375, 0.5, -0.5};
+    static real relative_offsets[8] = '{0.25, -0.25, 0.5, -0.5, 0.75, -0.75, 1.0, -1.0};
+    static real edge_codes[4] = '{1.0, 2.0, 28.0, 29.0};
 
     // Abort a calibration by reset
     $display("reset during a calibration");
     rho = 1.0;
+    needed = 12.0;
     offset_steps = 0.0;
+    offset_relative = 0.0;
     rst_n = 1'b0;
     cmp = 1'b0;
     @(posedge clk);
     #(PERIOD / 3.0);
     rst_n = 1'b1;
-    repeat (30) @(posedge clk);
+    repeat (37) @(posedge clk);
     #(PERIOD / 3.0);
+    if (plate == PLATE_VCM) begin
+      report("the plate was not stepped in the cycle chosen for the reset");
+      failures++;
+    end
     rst_n = 1'b0;
     #(0.01);
     if (check_reset() != 0) begin
@@ -231,54 +338,54 @@ module tb_lakro_cal;
 
     // Sweep RC without offset
     $display("sweeping %0d RC values from %.2f to %.2f", SWEEP_POINTS, RHO_LOW, RHO_HIGH);
-    for (int point = 0; point < SWEEP_POINTS; point++) begin
-      rho = RHO_LOW + (RHO_HIGH - RHO_LOW) * point / (SWEEP_POINTS - 1);
-      calibrate(rho, 0.0, final_code, pass_codes, checks_failed);
+    for (int point = 0; point < SWEEP_POINTS + 4; point++) begin
+      if (point < SWEEP_POINTS) rho_point = RHO_LOW + (RHO_HIGH - RHO_LOW) * point / (SWEEP_POINTS - 1);
+      else rho_point = 40.0 / (28.0 + edge_codes[point - SWEEP_POINTS]);
+      calibrate(rho_point, 0.0, 0.0, final_code, results, checks_failed);
       cases++;
 
-      // The trip point is at code 40.5 / rho - 28, half a step above the code that is rounded to.
-      ideal = 40.5 / rho - 28.5;
-      if (absolute(final_code - ideal) > 0.5 + 1e-9 || absolute(pass_codes[0] - ideal) > 0.5 + 1e-9
-          || absolute(pass_codes[1] - ideal) > 0.5 + 1e-9) begin
-        report($sformatf("rho %.4f: code %0d (passes %0d, %0d) against ideal %.3f", rho, final_code,
-                         pass_codes[0], pass_codes[1], ideal));
+      // Each pass reads 4 t - 1 <= result < 4 t, and the code lies within half a step of t. A needed
+      // code on a whole or quarter step is a tie, which either result may take.
+      error = absolute(final_code - needed);
+      if (error > 0.5 + 1e-9 || absolute(results[0] - 4.0 * needed + 0.5) > 0.5 + 1e-9
+          || absolute(results[1] - 4.0 * needed + 0.5) > 0.5 + 1e-9) begin
+        report($sformatf("rho %.4f: code %0d (passes %0d, %0d) against needed %.3f", rho_point, final_code,
+                         results[0], results[1], needed));
         checks_failed++;
       end
       failures += checks_failed;
-
-      // Distance from the code that restores the nominal RC exactly
-      exact = absolute(final_code - (40.0 / rho - 28.0));
-      if (exact > 0.5 + 1e-9) exact_misses++;
-      if (exact > exact_worst) exact_worst = exact;
-      if (point % 50 == 0)
-        $display("  rho %.4f: code %0d, passes %0d and %0d", rho, final_code, pass_codes[0],
-                 pass_codes[1]);
+      if (error > worst_step_quiet) worst_step_quiet = error;
+      if (error > worst_step) begin
+        worst_step = error;
+        worst_case = $sformatf("needed %.3f, no offset, code %0d", needed, final_code);
+      end
+      if (point % 50 == 0 || point >= SWEEP_POINTS)
+        $display("  rho %.4f: needed %.3f, code %0d, passes %0d and %0d", rho_point, needed, final_code,
+                 results[0], results[1]);
     end
 
-    // Sweep again with comparator offsets
-    $display("sweeping again with offsets of 0.25 and 0.5 step");
-    foreach (offsets[index]) begin
-      for (int point = 0; point < SWEEP_POINTS; point++) begin
-        rho = RHO_LOW + (RHO_HIGH - RHO_LOW) * point / (SWEEP_POINTS - 1);
-        calibrate(rho, offsets[index], final_code, pass_codes, checks_failed);
-        offset_cases++;
-        failures += checks_failed;
-        ideal = 40.5 / rho - 28.5;
-        if (absolute(final_code - ideal) > 0.5 + 1e-9) begin
-          offset_failures++;
-          if (absolute(offsets[index]) < 0.3) offset_failures_quarter++;
-          else offset_failures_half++;
-        end
-      end
+    // Sweep again with latch offsets in code steps and as relative threshold errors
+    $display("sweeping again with offsets of 1/8 to 1/2 step and up to %.2f%% of the threshold, %.2f to %.2f steps",
+             100.0 * OFFSET_3SIGMA, OFFSET_3SIGMA * (40.0 / RHO_HIGH), OFFSET_3SIGMA * (40.0 / RHO_LOW));
+    for (int point = 0; point < SWEEP_POINTS + 4; point++) begin
+      if (point < SWEEP_POINTS) rho_point = RHO_LOW + (RHO_HIGH - RHO_LOW) * point / (SWEEP_POINTS - 1);
+      else rho_point = 40.0 / (28.0 + edge_codes[point - SWEEP_POINTS]);
+      foreach (step_offsets[index]) offset_case(rho_point, step_offsets[index], 0.0, point < SWEEP_POINTS);
+      foreach (relative_offsets[index])
+        offset_case(rho_point, 0.0, relative_offsets[index] * OFFSET_3SIGMA, point < SWEEP_POINTS);
     end
 
     // Figures
+    $display("worst case: %s", worst_case);
+    $display("offset_runs = %0d", offset_runs);
     $display("offset_cases = %0d", offset_cases);
     $display("offset_failures = %0d", offset_failures);
     $display("offset_failures_quarter_step = %0d", offset_failures_quarter);
     $display("offset_failures_half_step = %0d", offset_failures_half);
-    $display("exact_rc_misses = %0d", exact_misses);
-    $display("exact_rc_worst_step = %.3f", exact_worst);
+    $display("worst_step_no_offset = %.4f", worst_step_quiet);
+    $display("worst_step_step_offsets = %.4f", worst_step_steps);
+    $display("worst_step_relative_offsets = %.4f", worst_step_relative);
+    $display("worst_step = %.4f", worst_step);
     $display("done_cycles = %0d", worst_done);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -15,10 +15,11 @@ module tb_lakro_cal_reset;
   logic       chop;
   logic       strobe;
   logic       cal_en;
+  logic [6:0] plate;
   logic [4:0] code;
   logic       done;
-  logic [10:0] outputs;
-  logic [10:0] unknown;
+  logic [17:0] outputs;
+  logic [17:0] unknown;
 
   lakro_cal dut (
       .clk(clk),
@@ -29,15 +30,16 @@ module tb_lakro_cal_reset;
       .chop(chop),
       .strobe(strobe),
       .cal_en(cal_en),
+      .plate(plate),
       .code(code),
       .done(done)
   );
 
-  assign outputs = {done, code, cal_en, strobe, chop, rep_int, rep_rst};
+  assign outputs = {plate, done, code, cal_en, strobe, chop, rep_int, rep_rst};
 
   // Collect every output bit that is ever unknown after reset
   task automatic sample(input string where);
-    for (int index = 0; index < 11; index++) begin
+    for (int index = 0; index < $bits(outputs); index++) begin
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
         if (!unknown[index]) $display("FAIL: output bit %0d unknown %s", index, where);
         unknown[index] = 1'b1;

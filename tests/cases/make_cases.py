@@ -18,6 +18,139 @@ def write(name, columns, header):
     print(f"wrote {path.name} ({header})")
 
 
+# Calibration record of the search, as breakpoints of each vector
+VDD = 1.8
+PERIOD = 1 / 26e6
+EDGE = 100e-12
+DELAY = 0.3e-9
+THRESHOLD = 0.5
+DEVICE = "@m.xdut.xrep.xint.xota.{}.msky130_fd_pr__nfet_01v8_lvt[{}]"
+
+
+class Line:
+    """A piecewise-linear vector built edge by edge."""
+
+    def __init__(self, value):
+        self.points = [(0.0, value)]
+
+    def step(self, when, value, edge=EDGE):
+        last = self.points[-1][1]
+        self.points += [(when, last), (when + edge, value)]
+
+    def hold(self, when, value):
+        self.points.append((when, value))
+
+
+def pass_bits(needed):
+    """Whole-code trials and fractional decisions of one pass for a needed code."""
+    code, trials = 0, []
+    for bit in (16, 8, 4, 2, 1):
+        keep = code | bit < needed
+        trials.append((code | bit, keep, 0.0))
+        code |= bit if keep else 0
+    first = needed > code + 0.5
+    second = needed > code + (0.75 if first else 0.25)
+    trials += [(code + 1, first, 0.5), (code + 1, second, 0.25 if first else 0.75)]
+    return trials, 4 * code + 2 * first + second
+
+
+def calibration_record(needed, drifts, settles, strobes=14):
+    """A search at one needed code a pass, with a known drift and plate residue at chosen trials."""
+    clock_start, release = 5e-9, 100e-9
+    edges = [clock_start + k * PERIOD for k in range(90)]
+    first = next(k for k, edge in enumerate(edges) if edge > release)
+    cycle = {number: edges[first + number - 1] + DELAY for number in range(1, 80)}
+    crossing = {number: edges[first + number - 1] + EDGE / 2 for number in range(1, 80)}
+
+    lines = {name: Line(0.0) for name in ("v(rst_n)", "v(done)", "v(l_strobe)", "v(l_chop)", "v(l_rst)", "v(l_int)",
+                                          "v(l_calen)", "v(dec)")}
+    lines |= {f"v(l_c{bit})": Line(VDD * ((12 >> bit) & 1)) for bit in range(5)}
+    lines |= {"v(clk)": Line(0.0), "v(xdut.repp)": Line(0.5), "v(xdut.repn)": Line(0.5),
+              "v(xdut.thh)": Line(0.5 + THRESHOLD / 2), "v(xdut.thl)": Line(0.5 - THRESHOLD / 2),
+              "v(xdut.xrep.platep)": Line(0.5), "v(xdut.xrep.platen)": Line(0.5),
+              "i(vsup)": Line(-3e-3), "i(vvref)": Line(-50e-6)}
+    for edge in edges:
+        lines["v(clk)"].step(edge, VDD)
+        lines["v(clk)"].step(edge + PERIOD / 2, 0.0)
+    lines["v(rst_n)"].step(release, VDD)
+    lines["v(l_calen)"].step(cycle[1], VDD)
+    lines["v(l_rst)"].step(cycle[1], VDD)
+
+    results, decision = [], 0
+    for number in range(2):
+        trials, result = pass_bits(needed[number])
+        results.append(result)
+        sign = -1 if number else 1
+        for step, (code, keep, shift) in enumerate(trials):
+            index = 7 * number + step
+            start = cycle[17 + 3 * index]
+            if index >= strobes:
+                break
+            if step == 0:
+                lines["v(l_chop)"].step(start, VDD * number)
+            for bit in range(5):
+                lines[f"v(l_c{bit})"].step(start, VDD * ((code >> bit) & 1))
+            lines["v(l_rst)"].step(cycle[18 + 3 * index], 0.0)
+            lines["v(l_int)"].step(cycle[18 + 3 * index], VDD)
+            lines["v(l_int)"].step(cycle[19 + 3 * index], 0.0)
+
+            # Residue ramps over the window, then the plate adds its charge in the hold
+            level = THRESHOLD * ((28 + needed[number]) + shift) / (28 + code)
+            integrated = THRESHOLD * (28 + needed[number]) / (28 + code)
+            hold, strobe = cycle[19 + 3 * index], cycle[19 + 3 * index] + PERIOD / 2
+            register, after = crossing[20 + 3 * index], cycle[20 + 3 * index]
+            for wave, side in (("v(xdut.repp)", 1), ("v(xdut.repn)", -1)):
+                lines[wave].step(cycle[18 + 3 * index], 0.5, 10e-12)
+                lines[wave].hold(hold, 0.5 + side * sign * integrated / 2)
+                lines[wave].step(hold + DELAY, 0.5 + side * sign * level / 2, 1e-9)
+                lines[wave].hold(strobe + EDGE / 2, 0.5 + side * sign * level / 2)
+                lines[wave].hold(register - 0.2e-9, 0.5 + side * (sign * level + drifts.get(index, 0.0)) / 2)
+                lines[wave].step(after, 0.5, 10e-12)
+            if shift:
+                for wave, side in (("v(xdut.xrep.platep)", 1), ("v(xdut.xrep.platen)", -1)):
+                    plate = 0.5 + side * sign * shift * THRESHOLD / 2
+                    lines[wave].step(hold, plate)
+                    lines[wave].hold(strobe + EDGE / 2, plate - side * settles.get(index, 0.0))
+                    lines[wave].hold(register - 0.2e-9, plate)
+                    lines[wave].step(after, 0.5)
+
+            # Strobe in the second half of the hold, decision latched until the next strobe
+            lines["v(l_strobe)"].step(strobe, VDD)
+            lines["v(l_strobe)"].step(after, 0.0)
+            decision = int(keep) ^ number
+            lines["v(dec)"].step(strobe + 1e-9, VDD * decision)
+            if index < 13:
+                lines["v(l_rst)"].step(after, VDD)
+
+    # Done with the code from both passes
+    final = min((sum(results) + 5) >> 3, 31)
+    done = cycle[17 + 42]
+    lines["v(done)"].step(done, VDD)
+    lines["v(l_calen)"].step(done, 0.0)
+    lines["v(l_rst)"].step(done, 0.0)
+    lines["v(l_chop)"].step(done, 0.0)
+    for bit in range(5):
+        lines[f"v(l_c{bit})"].step(done, VDD * ((final >> bit) & 1))
+
+    # Output devices: drains at the outputs, Vdsat fixed
+    for device, wave in (("xm5p", "v(xdut.repp)"), ("xm5n", "v(xdut.repn)")):
+        lines[DEVICE.format(device, "vds")] = lines[wave]
+        lines[DEVICE.format(device, "vdsat")] = Line(0.12)
+    stop = edges[-1] + PERIOD
+    for line in lines.values():
+        line.hold(stop, line.points[-1][1])
+    return lines
+
+
+def write_record(name, lines, header):
+    path = HERE / name
+    text = [f"# generated by tests/cases/make_cases.py: {header}"]
+    for vector, line in lines.items():
+        text.append(vector + " " + " ".join(f"{when:.12e} {value:.9g}" for when, value in line.points))
+    path.write_text("\n".join(text) + "\n")
+    print(f"wrote {path.name} ({header})")
+
+
 def main():
     # Sweeps as ngspice writes them, 40 points a decade
     freq = np.logspace(3, np.log10(30e6), 179)
@@ -40,6 +173,14 @@ def main():
     lines[41] = lines[41].replace("e", "x", 1)
     (HERE / "garbled_sweep.txt").write_text("\n".join(lines) + "\n")
     print("wrote garbled_sweep.txt (one unreadable number)")
+
+    # Searches with passes at 12.8 and 11.8, the larger drift and plate residue early or late
+    write_record("search_early.txt", calibration_record((12.8, 11.8), {3: -70e-6, 10: 40e-6}, {5: 0.8e-3, 13: 0.3e-3}),
+                 "passes 51 and 47, code 12, drift 0.070 mV, plate residue 0.8 mV")
+    write_record("search_late.txt", calibration_record((12.8, 11.8), {3: 40e-6, 10: -70e-6}, {5: 0.3e-3, 13: 0.8e-3}),
+                 "passes 51 and 47, code 12, drift 0.070 mV, plate residue 0.8 mV")
+    write_record("search_13_strobes.txt", calibration_record((12.8, 11.8), {}, {}, strobes=13),
+                 "the last trial never strobed")
 
 
 if __name__ == "__main__":
