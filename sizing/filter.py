@@ -76,8 +76,11 @@ def pole_resistor(r_in1):
     return 1 / (1 / r_parallel - 1 / r_in1)
 
 
-def system(resistors, r_pole, s, amp, scale=1.0, cap=C_NOMINAL):
-    """Nodal matrix of the single-ended equivalent: pole node, four virtual grounds, four outputs."""
+def system(resistors, r_pole, s, amp, scale=1.0, cap=C_NOMINAL, extra=0.0):
+    """Nodal matrix of the single-ended equivalent: pole node, four virtual grounds, four outputs.
+
+    extra is capacitance that the drawn core adds across each integrator's bank, and not across the pole's.
+    """
     m = np.zeros((9, 9), complex)
     g_pole = 1 / (R_SOURCE + (r_pole - R_SOURCE) * scale)
     g_in = 1 / (resistors["r1in"] * scale)
@@ -85,8 +88,8 @@ def system(resistors, r_pole, s, amp, scale=1.0, cap=C_NOMINAL):
     m[0, 1] = -g_in
     for i in range(4):
         row, vg, vo = 1 + i, 1 + i, 5 + i
-        m[row, vg] += s * cap
-        m[row, vo] -= s * cap
+        m[row, vg] += s * (cap + extra)
+        m[row, vo] -= s * (cap + extra)
         for (ii, j), a in COUPLINGS.items():
             if ii != i:
                 continue
@@ -102,13 +105,13 @@ def system(resistors, r_pole, s, amp, scale=1.0, cap=C_NOMINAL):
     return m, g_pole
 
 
-def response(resistors, r_pole, freq, gbw=None, dc_gain=1e4, scale=1.0, cap=C_NOMINAL, node=8):
+def response(resistors, r_pole, freq, gbw=None, dc_gain=1e4, scale=1.0, cap=C_NOMINAL, extra=0.0, node=8):
     """Transfer from the input to a node (8 is the output), with one-pole OTAs if gbw is given."""
     s = 2j * np.pi * np.asarray(freq)
     amp = np.full_like(s, 1e9) if gbw is None else dc_gain / (1 + s * dc_gain / (2 * np.pi * gbw))
     out = np.empty(len(s), complex)
     for n, (sk, ak) in enumerate(zip(s, amp)):
-        m, g_pole = system(resistors, r_pole, sk, ak, scale, cap)
+        m, g_pole = system(resistors, r_pole, sk, ak, scale, cap, extra)
         rhs = np.zeros(9, complex)
         rhs[0] = g_pole
         out[n] = np.linalg.solve(m, rhs)[node]
@@ -199,6 +202,8 @@ def main():
     parser.add_argument("--gbw", type=float, default=170e6,
                         help="OTA loop unity frequency in Hz, from the stability bench at tt (168 to 205 MHz in place)")
     parser.add_argument("--dc-gain", type=float, default=3000.0, help="OTA DC gain, from its simulation")
+    parser.add_argument("--core-extra", type=float, default=0.0,
+                        help="capacitance in F that the drawn core adds across each bank at code 12, from its extraction")
     options = parser.parse_args()
 
     # Synthesise the ladder
@@ -220,7 +225,8 @@ def main():
     exact = {name: value for name, value in ideal.items() if name != "rpole"}
     f_exact = corner_of(exact, ideal["rpole"] + R_SOURCE)
     f_rounded = corner_of(rounded, r_pole)
-    f_ota = corner_of(rounded, r_pole, gbw=options.gbw, dc_gain=options.dc_gain)
+    drawn = {"gbw": options.gbw, "dc_gain": options.dc_gain, "extra": options.core_extra}
+    f_ota = corner_of(rounded, r_pole, **drawn)
     print(f"corner: exact {f_exact / 1e6:.4f} MHz, rounded {f_rounded / 1e6:.4f} MHz "
           f"({(f_rounded / f_exact - 1) * 100:+.2f}%), with OTAs of {options.gbw / 1e6:.0f} MHz "
           f"{f_ota / 1e6:.4f} MHz ({(f_ota / f_exact - 1) * 100:+.2f}%)")
@@ -228,11 +234,10 @@ def main():
     noise = resistor_noise(rounded, r_pole) * np.sqrt(2)
     print(f"passband gain {20 * np.log10(passband):+.2f} dB, resistor noise {noise * 1e6:.1f} uVrms from 1 kHz to 2 MHz")
 
-    # Predistort the unit for the OTA bandwidth
+    # Predistort the unit for the OTA bandwidth and the drawn core's capacitance
     scale = f_ota / F_CORNER
     r_unit_final = r_unit * scale
-    check = corner_of({k: v * scale for k, v in rounded.items()}, (r_pole - R_SOURCE) * scale + R_SOURCE,
-                      gbw=options.gbw, dc_gain=options.dc_gain)
+    check = corner_of({k: v * scale for k, v in rounded.items()}, (r_pole - R_SOURCE) * scale + R_SOURCE, **drawn)
     print(f"predistorted unit {r_unit_final:.1f} ohm (x{scale:.4f}): corner {check / 1e6:.4f} MHz at code 12")
 
     # Replica resistor with its own bandwidth error
