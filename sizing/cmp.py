@@ -81,14 +81,16 @@ def main():
     # Offset as a relative threshold error and in code steps at the replica
     # The sums halve the residue, so the pair's offset moves the threshold by twice its value. Both
     # passes then read (28 + t) / (1 +- k) - 28, and their mean sits (28 + t) k^2 / (1 - k^2) high.
+    # The fractional shifts scale by 1 / (1 +- k) as well, which moves the sum by at most 3 k / (1 - k).
     threshold = TAP_HIGH - TAP_LOW
     relative = 2 * 3 * sigma / threshold
     print(f"  3 sigma threshold error k = {relative * 100:.2f}% of {threshold:.2f} V, {relative * 29.6:.2f} to "
           f"{relative * 55.6:.2f} code steps over needed codes 1.6 to 27.6")
     for top in (27.6, 29.0):
         bias = (28 + top) * relative ** 2 / (1 - relative ** 2)
+        bound = 5 / 8 + 3 / 8 * relative / (1 - relative) + bias
         print(f"  bias of the two-pass mean at needed code {top:g}: {bias:.3f} step, worst |code - needed| below "
-              f"{0.625 + relative * 0.75 / 4 / (1 - relative) + bias:.3f} step")
+              f"{bound:.3f} step")
 
     # Gate load on each resistive sum
     point = pfet.at(length, 10)
