@@ -58,7 +58,7 @@ signoff: all
 # Each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
 CROSSED := ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_hot_hv,fs_cold_lv,fs_hot_hv,ff_rc_high,ss_rc_low
 crossed: all
-	signoff sim benches/crossed.toml stab startup drivers cal_crossed --corner $(CROSSED) --samples 0 --out build/crossed
+	signoff sim benches/crossed.toml stab startup drivers cmp cal_crossed --corner $(CROSSED) --samples 0 --out build/crossed
 
 clean:
 	rm -rf build

@@ -80,7 +80,7 @@ def transient(env):
     deck += f""".control
 save {' '.join(vectors)}
 op
-print {fixture.PAIR_DEVICE}
+print {fixture.MISMATCH_DEVICE}
 tran 50p {stop} 0 200p
 wrdata waves.txt {' '.join(vectors)}
 .endc
@@ -89,7 +89,7 @@ wrdata waves.txt {' '.join(vectors)}
     log = fixture.run_ngspice(env["folder"], "cal_tran.sp", deck)
     data = read_columns(env["folder"] / "waves.txt", 2 * len(vectors))
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(vectors)}
-    return fixture.printed(log, fixture.PAIR_DEVICE), data[:, 0], waves
+    return fixture.printed(log, fixture.MISMATCH_DEVICE), data[:, 0], waves
 
 
 def crossings(time, wave, level, rising=True):
@@ -226,7 +226,7 @@ def response(env, code):
     deck += fixture.held_logic(env["vdd"], fixture.code_levels(code))
     deck += f""".control
 op
-print {fixture.PAIR_DEVICE}
+print {fixture.MISMATCH_DEVICE}
 ac dec 40 1k 30meg
 let gain = mag(v(outp) - v(outn))
 wrdata ac.txt gain
@@ -238,22 +238,23 @@ print inoise_total
 """
     log = fixture.run_ngspice(env["folder"], "cal_ac.sp", deck)
     data = read_columns(env["folder"] / "ac.txt", 2)
-    return fixture.printed(log, fixture.PAIR_DEVICE), data[:, 0], data[:, 1], fixture.printed(log, "inoise_total")
+    return fixture.printed(log, fixture.MISMATCH_DEVICE), data[:, 0], data[:, 1], fixture.printed(log, "inoise_total")
 
 
 def main():
     env = fixture.environment()
     print(f"calibrating at {env['corner']}, vdd {env['vdd']} V, resistors x{env['rscale']}", flush=True)
-    pair_tran, time, waves = transient(env)
+    sample_tran, time, waves = transient(env)
     values = search_result(env, time, waves)
     print(f"search done: code {values['code']} (passes {values['pass1_code']} and {values['pass2_code']})", flush=True)
 
-    pair_ac, freq, gain, noise = response(env, values["code"])
-    if not math.isclose(pair_tran, pair_ac, rel_tol=1e-9, abs_tol=1e-12):
-        raise BenchError(f"the two decks drew different mismatch samples (input pair Vth {pair_tran} and {pair_ac})")
+    sample_ac, freq, gain, noise = response(env, values["code"])
+    if not math.isclose(sample_tran, sample_ac, rel_tol=1e-9, abs_tol=1e-12):
+        raise BenchError(f"the two decks drew different mismatch samples (bias device Vth {sample_tran} and {sample_ac})")
     corner = corner_3db(freq, gain)
     values |= {"f3db_mhz": corner / 1e6, "atten_10mhz_db": attenuation_db(freq, gain, 10e6),
-               "passband_db": 20 * math.log10(gain[0]), "noise_uvrms": noise * 1e6, "pair_vth_v": pair_tran,
+               "passband_db": 20 * math.log10(gain[0]), "noise_uvrms": noise * 1e6, "bias_vth_v": sample_tran,
+               "core_vg_ff": fixture.drawn_core_ff(env["netlist"]),
                "ideal_code": ideal_code(values["code"], corner)}
     if "trip_code" in values:
         values["trip_error"] = values["trip_code"] - values["ideal_code"]

@@ -1,12 +1,7 @@
 LAKRO comparator trip point and decision time
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include ../circuit/lakro_cmp.spice
-.include ../circuit/lakro_ladder.spice
-.temp -40
 .options noinit
 
-.param vdd=1.62
 .param period=38.4615n
 
 vdd vdd 0 {vdd}

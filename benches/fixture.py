@@ -15,8 +15,8 @@ VCM_IN = 0.5
 LOGIC_LINES = ["l_rst", "l_int", "l_chop", "l_strobe", "l_calen", "l_c0", "l_c1", "l_c2", "l_c3", "l_c4",
                "l_plate0", "l_plate1", "l_plate2", "l_plate3", "l_plate4", "l_plate5", "l_plate6"]
 PLATE_VCM = 3
-# A device outside the drawn core, whose name extraction does not change
-PAIR_DEVICE = "@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]"
+# A mismatch-sensitive device outside the drawn core, whose name extraction does not change
+MISMATCH_DEVICE = "@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]"
 
 
 class BenchError(RuntimeError):

@@ -57,7 +57,8 @@ def main():
     time, out = tone(env, code, amplitude)
     tail = time > SETTLE_PERIODS / TONE
     swing = np.ptp(out[tail])
-    fixture.report({"code": code, "output_vppd": float(swing), "hd3_dbc": hd3_dbc(time, out, TONE, MEASURED_PERIODS)})
+    fixture.report({"code": code, "output_vppd": float(swing), "hd3_dbc": hd3_dbc(time, out, TONE, MEASURED_PERIODS),
+                    "core_vg_ff": fixture.drawn_core_ff(env["netlist"])})
 
 
 if __name__ == "__main__":
