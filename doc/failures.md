@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a block that did not work when it was first simulated, why, and what changed. Every figure comes from the schematic: channel figures from `signoff sim` or `signoff run` of signoff/lakro.toml on the circuits of that moment, block figures from the block's own bench or sizing script under build/.
+Each entry is a block that did not work when it was first simulated, why, and what changed. Channel figures come from `signoff sim` or `signoff run` of signoff/lakro.toml (or of benches/crossed.toml at the crossed corners) on the circuits of that moment, block figures from the block's own bench or sizing script under build/. They come from the schematic, except where an entry names the drawn core, whose figures come from its merged extraction.
 
 ## Channel
 
@@ -8,6 +8,8 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Trip point off centre at tt.** R_rep of 6 2/3 units, set from the replica alone with ideal taps, put the trip at code 12.84 in the whole channel instead of 12.5. tt still calibrated to code 12, but 7 of 8 mismatch samples at tt fell to code 13 (1.934 MHz). The cal bench now prints the interpolated trip code, and R_rep was set from it.
 - **Switches in series with R_rep.** With 10 um chop and 5 um steering gates the calibrated corner ran from 2.048 MHz at slow_cold to 1.933 MHz at fast_hot. The gates' on-resistance, about 260 ohm at tt or 3.6% of R_rep, follows the corner while the leapfrog has no such switch, so the replica and the filter stopped tracking. The gates are four times wider, their drivers have a stronger last stage, and R_rep went back to 7 units. The corner now runs from 1.971 to 2.048 MHz.
 - **Noise of the first leapfrog.** With equal peak swing at every node the passband gain was -1.0 dB and the noise 121.5 uVrms at tt, over the 120 uVrms limit. The leapfrog's resistors gave three quarters of it, mostly those of integrators 2 to 4. Integrator 1 now peaks at 0.56 of the output, which raises the gain ahead of the later integrators to +4.6 dB, and the noise is 75 uVrms.
+- **Code range with the drawn core.** The drawn core adds about 202 fF across each bank at code 12 (130 fF between the fixed units' plates and 72 fF on the switched groups' top plates), so the channel with the schematic unit needed code 10.3 at tt and code 0.5 at res high, cap high and 85 C, the bottom of the range. sizing/filter.py takes that capacitance as `--core-extra` and gives a unit of 1023 ohm (l = 5.064 um), which brings the ideal code at tt back to 11.7.
+- **Replica and filter apart at the corners, drawn core.** With R_rep of 7 1/16 units the trip minus the ideal code was -0.15 step at tt, -0.54 at slow_cold and +0.13 at fast_hot on the drawn core. R_rep is now 7 1/32 units, which centres the spread (+0.05, -0.40, +0.39), and slow_cold still lands 3.1% high at code 3, half a step from the boundary to code 4.
 - **Resistor chains in the unit cell file.** The composite resistors (half, 2, 4 ... 64 units) were first kept beside the unit in its cell file, and the whole-channel decks failed with unknown subcircuits because only the listed cell is taken from that file. They now live in a level of their own, `lakro_rchain`.
 
 ## OTA
@@ -20,6 +22,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Slow-path CMFB for noise.** Large quiet loads behind a 250 kohm RC gave 4.9 nV/rtHz and a 63 kHz 1/f corner, but oscillated rail to rail at slow_cold start-up with a period of about 1.6 us. Abandoned.
 - **Replica-tracking loads.** Extra pair fingers feeding the load diode left a stable state with the outputs at 0 V at fast_hot. Abandoned.
 - **Split fixed and controlled loads.** Up to 22 mV of common-mode offset, so the slow_cold start-up missed its 20 mV window. Abandoned.
+- **Common-mode margin at slow transistors and low resistors.** At ss, 1.62 V, -40 C with res and cap low the beta multiplier gives its largest current, the common-mode loop crosses at 70 MHz next to the load mirror's pole, and integrator 4's common-mode margin was 48.8 deg on the schematic (crossed-corner run). The sense capacitors went from 50 to 150 fF, whose zero near 21 MHz adds lead at the crossover: 57.4 deg there, and the drawn core at fast_hot went from 46.9 to 56.6 deg on its own bench. Halving the CMFB sense device instead moved the operating point at fast_hot and was dropped.
 - **Replica OTA after cal_en.** An intermediate OTA latched with its outputs at 10 mV for about 1.1 us after its bias came back, with the reset switches tying its outputs to its inputs, so the replica settled in 32 to 46 cycles against the 16-cycle wait. The OTA whose sense side sets the loads recovers in 2 to 5 cycles.
 
 ## Comparator and ladder
@@ -28,20 +31,43 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Switches inside the sums.** Their resistance near 0.8 V moves steeply with voltage, so the trip moved 3.3 mV for 20 mV of replica common mode (the review asks for less than 1 mV). Two switch-free pairs of sums are now selected at the latch gates, and the shift is 0.5 mV.
 - **Sum settling.** 100 kohm sums at w = 1.41 um settled with a 5 ns time constant, because the kit adds 65 fF of poly capacitance per node. They are 75 kohm now.
 - **Narrow sums.** At w = 0.69 um the residue left by the chop was 1.9 mV sigma over 8 seeds. Widening to 1.41 um brought it to 1.1 mV.
+- **Kickback of the latch's tail.** At fast_hot the tail node stepped from 0.69 to 1.98 V at the strobe and lifted both sums by about 0.5 V through the pair's gate capacitance. The sums relaxed into the replica outputs, one of them in triode, and the replica moved 0.106 mV between the strobe and the registering edge (0.27 mV at fs, 1.98 V, 85 C). NMOS sample switches now open the latch gates from the sums as the strobe rises, and the tail turns on two inverter delays later, so the kick stays on the gates.
+- **Decision outside the filter's swing.** With taps 0.604 V apart the replica decided with one output at 0.135 V at fast_hot, its output NMOS 24 to 46 mV from triode. The tap pair is now 0.50 V apart, which puts the decision at vcm +- 0.25 V and leaves 58 to 83 mV.
 - **Latch pair offset.** The kit's pfet_01v8_lvt matching is 10.9 mV um per device, not the 5 mV um assumed, so the 3 sigma offset is 13 mV against the 5 mV target. The chop cancels it to first order. Still open, see the rounded mean below.
 
 ## Logic
 
 - **vlnggen output name.** vlnggen names its library after a `.v` source, so `.sv` sources gave a hidden file called `.so`. The Makefile renames it.
 - **Silent d_cosim load failure.** A library that does not load lets the run go on with zero outputs. The whole-channel bench fails when done never rises or the strobe count is wrong.
-- **Rounded mean of two rounded codes.** With the measured latch offset of about half a code step, 286 of 800 offset cases of the logic bench land more than half a step from the ideal code. Still open: two fractional bits in each pass would fix it.
+- **Rounded mean of two rounded codes.** With the measured latch offset of about half a code step, 286 of 800 offset cases of the logic bench landed more than half a step from the ideal code. Each pass now adds two fractional trials, made by a charge step on one extra unit capacitor at each virtual ground, and the code is the rounded sum of both 7-bit results: 0 of 800.
+- **Plate step on the integrating edge.** Stepping plate B as integration began drew its charge through the loaded ladder while R_rep was integrating, and the taps' sag cut the injected charge by 10 to 29% (found by reading the plan). The plate now steps at the edge that starts the hold, when R_rep is steered away.
+- **Top clamp of a pass.** A pass that keeps every bit read 127 for any needed code above 31, so with a 5.3% latch offset a needed code of 28 came out 29. At the top the fractional trials test code 31 with the threshold raised by the complement of the shift.
+- **Logic bench tie.** At whole needed codes the trial at the needed code ties, so the passes read 4t - 1 or 4t. The check accepts either.
+- **Cosimulation smoke deck.** With done at cycle 59 the deck's 2.1 us window was too short (now 2.8 us), and `let kept = decision > 0.9` in the control language wrote a file named `0.9` (now an `if`).
 
 ## Bias and drivers
 
 - **Bias resistor.** The square-law estimate ignored the body effect on the wide device, and the first resistor gave 7.9 uA. It is trimmed to l = 27.6 um for 10.0 uA at tt, and the sizing script scales the Vgs difference by 0.83.
 - **Code-line drivers.** With P/N of 2.6, slow_cold gave a 0.99 ns rise on d3 and 114 ps of rise-fall mismatch. P/N of 3 with wider stages gives 0.58 ns and 34 ps.
 - **Phase drivers after the replica switches were widened.** With their loads raised to 0.26 pF (rep_int) and 0.5 pF (chop), the drivers gave 535 ps edges, 76 ps of rise-fall mismatch and 70 ps of complement skew at slow_cold. Their last two stages now scale with the load (drive 4 and 7), for 102 ps, 34 ps and 6 ps.
+- **Plate select drivers.** The first inverter pairs on the seven plate lines gave 289 ps edges at slow_cold. They are about 2.7 times wider, for 111.5 ps.
+- **`m` on a resistor unit.** `lakro_runit m=16` gave one unit's resistance, because the kit's res_high_po takes mult for mismatch only. R_rep's sixteenth is sixteen separate instances.
 - **Replica bias line.** 10 uA pulling the line down from vdd took about 16 cycles at slow_cold. A boost that stops once a copy of the OTA's diode conducts brings it to 9 cycles.
+
+## Drawn integrator core
+
+Figures of this section come from the drawn core's own bench (`core`, the extracted core alone in integrator 4's place) in `signoff run signoff/intcore.toml`, or from Magic and KLayout while drawing.
+
+- **Common-mode margin after extraction.** With the 50 fF sense capacitors the extracted core had 46.9 deg at fast_hot (schematic, same bench, 52.2 deg). The input pair's own n-well on the tail (about 100 fF) cost about 2 deg, and the wiring of nbias, ibias and cms the rest. A tight pair well, the sense resistors in one line with cms on the axis, the mirror gate line in poly and li only, short met1 on the PMOS drains and narrow top-plate metal gained about 1.5 deg. The 150 fF sense capacitors brought it to 56.6 deg (common mode) and 51.6 deg (differential).
+- **Top-plate metal over the banks.** A met4 sheet over each MIM unit is read by extraction as met4 over the met3 plate, a coupling that the top plate shields in silicon. The top plates are contacted by narrow met4 strips.
+- **npc.2.** A separate npc per gate contact on the 16-unit switch broke the spacing rule in KLayout's deck. One npc covers each gate bar.
+- **met1.4 and met1.2.** The gate stubs on the bottom side missed their contacts. Their extent was fixed.
+- **li.5.** The li on the dummy-gate ties was too short and now runs past the contact.
+- **met2.5.** A via on the vdd ring was not covered by met2.
+- **Split nets in LVS.** cms and nbias split because their vertical connections landed beyond the CMFB tracks, which were lengthened.
+- **rpm.2.** A notch between the two sense resistors' implant regions was bridged with one region.
+- **A Miller capacitor on the other side of its nulling resistor.** This was to be the planted compensation fault, but the series RC is the same either way (66.3 and 56.3 deg at tt before and after, schematic). The planted fault shorts the nulling resistors in both views instead.
+- **Extraction for the channel.** Magic's netlist has 429 devices (229 MOS with dummies, 196 MIM units, 4 resistors). The merged extraction (`layout/extract_merged.py`) has 52 and keeps every capacitor (2081.5 fF); one core deck runs in 1.2 s against 3.7 s, with margins within 0.2 deg.
 
 ## Testbenches
 
