@@ -1,25 +1,5 @@
 * LAKRO replica integrator
 
-* Sixteenth of a unit, 16 units in parallel so that it tracks the rest of R_rep
-.subckt lakro_replica_sixteenth a b vss
-xr0 a b vss lakro_runit
-xr1 a b vss lakro_runit
-xr2 a b vss lakro_runit
-xr3 a b vss lakro_runit
-xr4 a b vss lakro_runit
-xr5 a b vss lakro_runit
-xr6 a b vss lakro_runit
-xr7 a b vss lakro_runit
-xr8 a b vss lakro_runit
-xr9 a b vss lakro_runit
-xr10 a b vss lakro_runit
-xr11 a b vss lakro_runit
-xr12 a b vss lakro_runit
-xr13 a b vss lakro_runit
-xr14 a b vss lakro_runit
-xr15 a b vss lakro_runit
-.ends lakro_replica_sixteenth
-
 .subckt lakro_replica thh thl vcm plus1 plus2 plus3 minus1 minus2 minus3 rep_rst rep_rstb rep_int rep_intb chop chopb
 + plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b plate6b
 + d0 d1 d2 d3 d4 ibias outp outn vdd vss
@@ -36,21 +16,17 @@ xchpp2 thl chopb rinp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=6.96 a
 xchnn2 thh chop rinn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=6.96 as=6.96 pd=47.5 ps=47.5
 xchnp2 thh chopb rinn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=6.96 as=6.96 pd=47.5 ps=47.5
 
-* R_rep, 7 1/32 units per side
-* Set from the replica's trip with the drawn core, so that the trip minus the ideal code is
-* centred between slow_cold and fast_hot. The OTA's finite bandwidth and the bank parasitics
-* leave the charge short of the ideal, so R_rep sits below T / C(12). Two sixteenths in
-* parallel make the last thirty-second.
+* R_rep, 7 units per side
+* Set from the replica's trip with the drawn core. The OTA's finite bandwidth and the bank
+* parasitics leave the charge short of the ideal, so R_rep sits below T / C(12). The trip then
+* lies a quarter step below the ideal code at slow_cold and half a step above it at fast_hot,
+* which balances the corner error there, where a code step is 3.1% and 1.9%.
 xrrepp1 rinp rrp1 vss lakro_r4
 xrrepp2 rrp1 rrp2 vss lakro_r2
-xrrepp3 rrp2 rrp3 vss lakro_runit
-xrrepp4 rrp3 rxp vss lakro_replica_sixteenth
-xrrepp5 rrp3 rxp vss lakro_replica_sixteenth
+xrrepp3 rrp2 rxp vss lakro_runit
 xrrepn1 rinn rrn1 vss lakro_r4
 xrrepn2 rrn1 rrn2 vss lakro_r2
-xrrepn3 rrn2 rrn3 vss lakro_runit
-xrrepn4 rrn3 rxn vss lakro_replica_sixteenth
-xrrepn5 rrn3 rxn vss lakro_replica_sixteenth
+xrrepn3 rrn2 rxn vss lakro_runit
 
 * Steering pair, into the virtual grounds while integrating
 xstpn rxp rep_int vinp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.6 ps=30.6

@@ -32,7 +32,7 @@ def main():
     axis.set_ylabel("differential gain (dB)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower left", fontsize=8)
-    axis.set_title("Calibrated response, schematic, signoff run", fontsize=9)
+    axis.set_title("Calibrated response, drawn core extracted, signoff run", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc" / "response.png"
     figure.savefig(out)
