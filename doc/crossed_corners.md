@@ -25,7 +25,7 @@ This runs `signoff sim benches/crossed.toml stab startup drivers cmp cal_crossed
 
 ## Results
 
-Every figure below comes from `make crossed` on revision 015fe1e (drawn core, extracted, and schematic of the other blocks). The limits are those of the channel's rows.
+The first two tables come from `make crossed` on revision 015fe1e, and the calibration table from `signoff sim benches/crossed.toml cal_crossed --corner ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_hot_hv,fs_cold_lv,fs_hot_hv,ff_rc_high,ss_rc_low --samples 0` on revision a873ed8, after R_rep went to 7 units (9.5 minutes on 8 cores). Both runs use the drawn core's merged extraction and the schematic of the other blocks, and R_rep is the only change between them. The limits are those of the channel's rows.
 
 | Corner | OTA margin, differential | OTA margin, common mode | Tail Vds - Vdsat | Bias settling | Replica wake | Latched outputs |
 |---|---|---|---|---|---|---|
@@ -53,14 +53,14 @@ Every figure below comes from `make crossed` on revision 015fe1e (drawn core, ex
 
 | Corner | Code | Pass results | -3 dB corner | Trip minus ideal code | Strobe drift | Attenuation at 10 MHz | Noise | Power |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | 13 | 52, 52 | 1.997 MHz | +0.27 step | 0.002 mV | 71.1 dB | 63.0 uVrms | 6.52 mW |
-| ff_hot_lv | 10 | 40, 40 | 2.021 MHz | -0.23 step | 0.006 mV | 70.7 dB | 82.1 uVrms | 6.73 mW |
-| sf_cold_lv | 13 | 50, 50 | 1.988 MHz | -0.03 step | 0.001 mV | 71.4 dB | 64.2 uVrms | 4.52 mW |
-| sf_hot_hv | 11 | 42, 42 | 1.981 MHz | +0.10 step | 0.014 mV | 71.4 dB | 81.0 uVrms | 8.61 mW |
-| fs_cold_lv | 13 | 50, 50 | 1.984 MHz | -0.15 step | 0.002 mV | 71.4 dB | 64.7 uVrms | 4.97 mW |
-| fs_hot_hv | 10 | 40, 40 | 2.010 MHz | -0.18 step | 0.049 mV | 70.8 dB | 85.8 uVrms | 9.17 mW |
-| ff_rc_high | 2 | 6, 6 | 1.999 MHz | -0.18 step | 0.004 mV | 71.6 dB | 86.9 uVrms | 7.71 mW |
-| ss_rc_low | 27 | 106, 106 | 1.988 MHz | -0.02 step | 0.001 mV | 70.9 dB | 59.5 uVrms | 5.70 mW |
+| ss_cold_hv | 13 | 53, 53 | 1.997 MHz | +0.44 step | 0.002 mV | 71.1 dB | 63.0 uVrms | 6.52 mW |
+| ff_hot_lv | 10 | 41, 41 | 2.021 MHz | -0.04 step | 0.006 mV | 70.7 dB | 82.1 uVrms | 6.73 mW |
+| sf_cold_lv | 13 | 51, 51 | 1.988 MHz | +0.12 step | 0.001 mV | 71.4 dB | 64.2 uVrms | 4.52 mW |
+| sf_hot_hv | 11 | 43, 43 | 1.981 MHz | +0.28 step | 0.014 mV | 71.4 dB | 81.0 uVrms | 8.61 mW |
+| fs_cold_lv | 13 | 50, 50 | 1.984 MHz | +0.05 step | 0.002 mV | 71.4 dB | 64.7 uVrms | 4.97 mW |
+| fs_hot_hv | 10 | 40, 40 | 2.010 MHz | +0.01 step | 0.050 mV | 70.8 dB | 85.8 uVrms | 9.17 mW |
+| ff_rc_high | 2 | 7, 7 | 1.999 MHz | -0.06 step | 0.005 mV | 71.6 dB | 86.9 uVrms | 7.71 mW |
+| ss_rc_low | 27 | 107, 107 | 1.988 MHz | +0.26 step | 0.001 mV | 70.9 dB | 59.5 uVrms | 5.70 mW |
 | Limit | | | 1.90 to 2.10 MHz | | 0.1 mV max | 55 dB min | 120 uVrms max (tt) | 9.5 mW max (tt) |
 
 Every block works at every crossing, and every row holds. The noise and power rows are judged at tt alone, and the crossings are shown for reference. The done flag rose on cycle 59 everywhere.
@@ -72,4 +72,4 @@ Two rows missed at a crossing in earlier runs. Both blocks were mended, and both
 | Corner | Row | Missed with | Cause | Fix | Now |
 |---|---|---|---|---|---|
 | ss_rc_low | phase_margin_cmfb | 48.8 deg, schematic core (revision bd32b9f) | The beta multiplier's current is highest at low resistance, so the common-mode loop crossed at 70 MHz next to the load mirror's pole. | Common-mode sense capacitors from 50 to 150 fF, whose zero near 21 MHz adds lead at the crossover | 52.5 deg on the drawn core (row crossed_phase_margin_cmfb) |
-| fs_hot_hv | strobe_drift | 0.27 mV, schematic core, integer search (revision f181cd5) | The latch's tail kicked the sums through the pair's gates into the replica. | Sample switches at the latch gates and a delayed tail | 0.049 mV (row crossed_strobe_drift) |
+| fs_hot_hv | strobe_drift | 0.27 mV, schematic core, integer search (revision f181cd5) | The latch's tail kicked the sums through the pair's gates into the replica. | Sample switches at the latch gates and a delayed tail | 0.050 mV (row crossed_strobe_drift) |

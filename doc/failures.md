@@ -9,7 +9,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Switches in series with R_rep.** With 10 um chop and 5 um steering gates the calibrated corner ran from 2.048 MHz at slow_cold to 1.933 MHz at fast_hot. The gates' on-resistance, about 260 ohm at tt or 3.6% of R_rep, follows the corner while the leapfrog has no such switch, so the replica and the filter stopped tracking. The gates are four times wider, their drivers have a stronger last stage, and R_rep went back to 7 units. The corner now runs from 1.971 to 2.048 MHz.
 - **Noise of the first leapfrog.** With equal peak swing at every node the passband gain was -1.0 dB and the noise 121.5 uVrms at tt, over the 120 uVrms limit. The leapfrog's resistors gave three quarters of it, mostly those of integrators 2 to 4. Integrator 1 now peaks at 0.56 of the output, which raises the gain ahead of the later integrators to +4.6 dB, and the noise is 75 uVrms.
 - **Code range with the drawn core.** The drawn core adds about 202 fF across each bank at code 12 (130 fF between the fixed units' plates and 72 fF on the switched groups' top plates), so the channel with the schematic unit needed code 10.3 at tt and code 0.5 at res high, cap high and 85 C, the bottom of the range. sizing/filter.py takes that capacitance as `--core-extra` and gives a unit of 1023 ohm (l = 5.064 um), which brings the ideal code at tt back to 11.7.
-- **Replica and filter apart at the corners, drawn core.** With R_rep of 7 1/16 units the trip minus the ideal code was -0.15 step at tt, -0.54 at slow_cold and +0.13 at fast_hot on the drawn core. R_rep is now 7 1/32 units, which centres the spread (+0.05, -0.40, +0.39), and slow_cold still lands 3.1% high at code 3, half a step from the boundary to code 4.
+- **Replica and filter apart at the corners, drawn core.** With R_rep of 7 1/16 units, set on the schematic core, the trip minus the ideal code was -0.15 step at tt, -0.54 at slow_cold and +0.13 at fast_hot on the drawn core. At 7 1/32 units the spread was centred (+0.05, -0.40, +0.39), but slow_cold still calibrated to code 3 and 2.061 MHz, because a code step there is 3.1% of the corner against 1.9% at fast_hot. At 7 units (+0.19, -0.27, +0.63) slow_cold takes code 4 and 1.998 MHz and fast_hot stays at code 24 and 1.972 MHz. The spread itself, about 0.9 step from slow_cold to fast_hot, was not traced further. Finite OTA bandwidth raises the filter's corner and shortens the replica's charge, so it moves the two apart as the bandwidth falls, and it is the likely cause.
 - **Resistor chains in the unit cell file.** The composite resistors (half, 2, 4 ... 64 units) were first kept beside the unit in its cell file, and the whole-channel decks failed with unknown subcircuits because only the listed cell is taken from that file. They now live in a level of their own, `lakro_rchain`.
 
 ## OTA
