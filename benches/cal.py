@@ -75,7 +75,7 @@ acal_out [{digital}] [{outputs}] lakro_cal_out
 
 def transient(env):
     vdd, stop = env["vdd"], RELEASE + CYCLES * PERIOD
-    vectors = WAVES + margin_vectors(env["netlist"])
+    vectors = WAVES + [f"v({line})" for line in PLATE_LINES] + margin_vectors(env["netlist"])
     deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env) + logic(vdd, env["folder"])
     deck += f""".control
 save {' '.join(vectors)}
@@ -140,6 +140,31 @@ def search_result(env, time, waves):
         for plate in ("v(xdut.xrep.platep)", "v(xdut.xrep.platen)"):
             settling = max(settling, abs(at(time, waves[plate], register - 0.2e-9) - at(time, waves[plate], strobe)))
 
+    # Plate step of each fractional trial against the step that the logic's plate line asks for. Plate
+    # input k moves the replica by (k - 3) / 4 of the threshold over the 28 + code units of its bank.
+    # The replica still settles by about 3.5% after the integrating edge, so that growth, fitted
+    # against the code over the pass's whole-code trials, is taken out first.
+    shift_error = 0.0
+    plate = waves["v(xdut.xrep.platep)"]
+    growth = {}
+    for number in range(2):
+        own = [(trials[k]["code"], at(time, residue, strobe) / at(time, residue, clocks[clocks < strobe][-1]) - 1)
+               for k, strobe in enumerate(strobes) if k // TRIALS == number and k % TRIALS < WHOLE_TRIALS]
+        growth[number] = np.polyfit([code for code, _ in own], [ratio for _, ratio in own], 1)
+    for k, strobe in enumerate(strobes):
+        if k % TRIALS < WHOLE_TRIALS:
+            continue
+        selected = [index for index, line in enumerate(PLATE_LINES) if at(time, waves[f"v({line})"], strobe) > half]
+        if len(selected) != 1 or selected[0] == 3:
+            raise BenchError(f"trial {k + 1} selects plate inputs {selected}, not one step away from vcm")
+        edge = clocks[clocks < strobe][-1]
+        if abs(at(time, plate, strobe) - at(time, plate, edge)) < trials[k]["threshold"] / 16:
+            raise BenchError(f"plate B did not move in trial {k + 1}")
+        settled = at(time, residue, edge) * (1 + np.polyval(growth[k // TRIALS], trials[k]["code"]))
+        jump = at(time, residue, strobe) - settled
+        expected = (selected[0] - 3) / 4 * trials[k]["threshold"] / (28 + trials[k]["code"])
+        shift_error = max(shift_error, abs(jump / expected - 1))
+
     # Power while filtering, after the tuning loop has stopped
     window = (time > settle) & (time < settle + 10 * PERIOD)
     if np.count_nonzero(window) < 10:
@@ -155,6 +180,7 @@ def search_result(env, time, waves):
     values = {"code": code, "pass1_code": search_code([results[0]] * 2), "pass2_code": search_code([results[1]] * 2),
               "pass1_result": results[0], "pass2_result": results[1], "done_cycles": done_cycles,
               "strobe_drift_mv": drift * 1e3, "plate_settle_mv": settling * 1e3,
+              "plate_shift_error_pct": shift_error * 100,
               "rep_low_v": min(trial["low"] for trial in trials),
               "rep_margin_mv": min(trial["margin"] for trial in decision) * 1e3, "power_mw": power * 1e3}
     trip = trip_code(trials)
@@ -180,6 +206,10 @@ def pass_results(trials):
             if trial["code"] != whole | bit:
                 raise BenchError(f"pass {number + 1}, trial {k + 1} tried code {trial['code']}, not {whole | bit}")
             whole |= bit if trial["keep"] else 0
+        for k, trial in enumerate(own[WHOLE_TRIALS:]):
+            if trial["code"] != min(whole + 1, 31):
+                raise BenchError(f"pass {number + 1}, fractional trial {k + 1} tried code {trial['code']}, "
+                                 f"not {min(whole + 1, 31)}")
         fraction = 2 * int(own[WHOLE_TRIALS]["keep"]) + int(own[WHOLE_TRIALS + 1]["keep"])
         results.append(4 * whole + fraction)
     return results

@@ -97,6 +97,22 @@ foreach pair rep_rst rep_int chop strobe cal_en
 end
 let rep_int_skew = abs(on_rep_int) > abs(off_rep_int) ? abs(on_rep_int) : abs(off_rep_int)
 
+* plate B steps after the steering pair has switched, both from one clock edge
+let plate_first = 1
+foreach out plate0 plate0b plate1 plate1b plate2 plate2b plate3 plate3b plate4 plate4b plate5 plate5b plate6 plate6b
+  let early = up_$out lt down_$out ? up_$out : down_$out
+  if plate_first > early
+    let plate_first = early
+  end
+end
+let int_last = 0
+foreach out rep_int rep_intb
+  let late = up_$out > down_$out ? up_$out : down_$out
+  if int_last < late
+    let int_last = late
+  end
+end
+
 * figures
 let edge_phase_ps = edge_phase * 1e12
 let edge_code_ns = edge_code * 1e9
@@ -104,7 +120,8 @@ let delay_mismatch_ps = mismatch * 1e12
 let skew_ps = skew * 1e12
 let rep_int_skew_ps = rep_int_skew * 1e12
 let delay_rep_int_ps = up_rep_int * 1e12
-print edge_phase_ps edge_code_ns delay_mismatch_ps skew_ps rep_int_skew_ps delay_rep_int_ps
+let plate_after_int_ps = (plate_first - int_last) * 1e12
+print edge_phase_ps edge_code_ns delay_mismatch_ps skew_ps rep_int_skew_ps delay_rep_int_ps plate_after_int_ps
 .endc
 
 .end

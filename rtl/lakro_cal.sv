@@ -114,8 +114,8 @@ module lakro_cal (
           rep_int <= 1'b1;
         end
 
-        // The plate steps only once R_rep is steered off the virtual ground, so the charge that the
-        // taps give up during the step never shortens the integration.
+        // The plate steps on the edge that ends the integration. Its select drivers lag the steering
+        // pair's, so the charge that the taps give up during the step never shortens the integration.
         INTEGRATE: begin
           state   <= HOLD;
           rep_int <= 1'b0;

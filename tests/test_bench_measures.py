@@ -135,6 +135,7 @@ def test_search_takes_the_worst_trial_in_either_order(name):
     values = search(name)
     assert values["strobe_drift_mv"] == pytest.approx(0.070, abs=1e-6)
     assert values["plate_settle_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert values["plate_shift_error_pct"] == pytest.approx(4.0, abs=1e-3)
 
     # The trial at code 8 ends farthest from vcm, at (28 + 12.8) / 36 of the threshold
     assert values["rep_low_v"] == pytest.approx(0.5 - 0.25 * 40.8 / 36, abs=1e-6)

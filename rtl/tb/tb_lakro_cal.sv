@@ -71,7 +71,7 @@ module tb_lakro_cal;
 
   always @(posedge rep_rst) replica_valid = 1'b0;
 
-  // The plate may move only while R_rep is off the virtual ground
+  // The plate may not move during the integration. The drivers set the order at its closing edge.
   always @(plate) if (rep_int) plate_errors++;
 
   // A latch offset adds the same amount to the residue in both chop states, so it moves the
@@ -310,7 +310,8 @@ module tb_lakro_cal;
     real error;
     static real step_offsets[8] = '{0.125, -0.125, 0.25, -0.25, 0.375, -0.375, 0.5, -0.5};
     static real relative_offsets[8] = '{0.25, -0.25, 0.5, -0.5, 0.75, -0.75, 1.0, -1.0};
-    static real edge_codes[4] = '{1.0, 2.0, 28.0, 29.0};
+    // Needed codes at the ends of the range, and where the bottom clip and the bias of the mean act
+    static real edge_codes[7] = '{1.0, 1.1, 1.25, 2.0, 2.4922, 28.0, 29.0};
 
     // Abort a calibration by reset
     $display("reset during a calibration");
@@ -338,7 +339,7 @@ module tb_lakro_cal;
 
     // Sweep RC without offset
     $display("sweeping %0d RC values from %.2f to %.2f", SWEEP_POINTS, RHO_LOW, RHO_HIGH);
-    for (int point = 0; point < SWEEP_POINTS + 4; point++) begin
+    for (int point = 0; point < SWEEP_POINTS + $size(edge_codes); point++) begin
       if (point < SWEEP_POINTS) rho_point = RHO_LOW + (RHO_HIGH - RHO_LOW) * point / (SWEEP_POINTS - 1);
       else rho_point = 40.0 / (28.0 + edge_codes[point - SWEEP_POINTS]);
       calibrate(rho_point, 0.0, 0.0, final_code, results, checks_failed);
@@ -367,12 +368,14 @@ module tb_lakro_cal;
     // Sweep again with latch offsets in code steps and as relative threshold errors
     $display("sweeping again with offsets of 1/8 to 1/2 step and up to %.2f%% of the threshold, %.2f to %.2f steps",
              100.0 * OFFSET_3SIGMA, OFFSET_3SIGMA * (40.0 / RHO_HIGH), OFFSET_3SIGMA * (40.0 / RHO_LOW));
-    for (int point = 0; point < SWEEP_POINTS + 4; point++) begin
+    for (int point = 0; point < SWEEP_POINTS + $size(edge_codes); point++) begin
+      bit in_range;
       if (point < SWEEP_POINTS) rho_point = RHO_LOW + (RHO_HIGH - RHO_LOW) * point / (SWEEP_POINTS - 1);
       else rho_point = 40.0 / (28.0 + edge_codes[point - SWEEP_POINTS]);
-      foreach (step_offsets[index]) offset_case(rho_point, step_offsets[index], 0.0, point < SWEEP_POINTS);
+      in_range = rho_point >= RHO_LOW - 1e-9 && rho_point <= RHO_HIGH + 1e-9;
+      foreach (step_offsets[index]) offset_case(rho_point, step_offsets[index], 0.0, in_range);
       foreach (relative_offsets[index])
-        offset_case(rho_point, 0.0, relative_offsets[index] * OFFSET_3SIGMA, point < SWEEP_POINTS);
+        offset_case(rho_point, 0.0, relative_offsets[index] * OFFSET_3SIGMA, in_range);
     end
 
     // Figures

@@ -54,8 +54,9 @@ def pass_bits(needed):
     return trials, 4 * code + 2 * first + second
 
 
-def calibration_record(needed, drifts, settles, strobes=14):
-    """A search at one needed code a pass, with a known drift and plate residue at chosen trials."""
+def calibration_record(needed, drifts, settles, strobes=14, gains=None):
+    """A search at one needed code a pass, with a known drift, plate residue and plate step gain at chosen trials."""
+    gains = gains or {}
     clock_start, release = 5e-9, 100e-9
     edges = [clock_start + k * PERIOD for k in range(90)]
     first = next(k for k, edge in enumerate(edges) if edge > release)
@@ -65,6 +66,7 @@ def calibration_record(needed, drifts, settles, strobes=14):
     lines = {name: Line(0.0) for name in ("v(rst_n)", "v(done)", "v(l_strobe)", "v(l_chop)", "v(l_rst)", "v(l_int)",
                                           "v(l_calen)", "v(dec)")}
     lines |= {f"v(l_c{bit})": Line(VDD * ((12 >> bit) & 1)) for bit in range(5)}
+    lines |= {f"v(l_plate{index})": Line(VDD * (index == 3)) for index in range(7)}
     lines |= {"v(clk)": Line(0.0), "v(xdut.repp)": Line(0.5), "v(xdut.repn)": Line(0.5),
               "v(xdut.thh)": Line(0.5 + THRESHOLD / 2), "v(xdut.thl)": Line(0.5 - THRESHOLD / 2),
               "v(xdut.xrep.platep)": Line(0.5), "v(xdut.xrep.platen)": Line(0.5),
@@ -95,7 +97,7 @@ def calibration_record(needed, drifts, settles, strobes=14):
             lines["v(l_int)"].step(cycle[19 + 3 * index], 0.0)
 
             # Residue ramps over the window, then the plate adds its charge in the hold
-            level = THRESHOLD * ((28 + needed[number]) + shift) / (28 + code)
+            level = THRESHOLD * ((28 + needed[number]) + shift * gains.get(index, 1.0)) / (28 + code)
             integrated = THRESHOLD * (28 + needed[number]) / (28 + code)
             hold, strobe = cycle[19 + 3 * index], cycle[19 + 3 * index] + PERIOD / 2
             register, after = crossing[20 + 3 * index], cycle[20 + 3 * index]
@@ -107,6 +109,11 @@ def calibration_record(needed, drifts, settles, strobes=14):
                 lines[wave].hold(register - 0.2e-9, 0.5 + side * (sign * level + drifts.get(index, 0.0)) / 2)
                 lines[wave].step(after, 0.5, 10e-12)
             if shift:
+                # Plate input 3 + 4 s in the first pass and 3 - 4 s in the chopped one
+                selected = 3 + sign * round(4 * shift)
+                for plate_line, level_on in ((3, 0.0), (selected, VDD)):
+                    lines[f"v(l_plate{plate_line})"].step(hold, level_on)
+                    lines[f"v(l_plate{plate_line})"].step(after, VDD - level_on)
                 for wave, side in (("v(xdut.xrep.platep)", 1), ("v(xdut.xrep.platen)", -1)):
                     plate = 0.5 + side * sign * shift * THRESHOLD / 2
                     lines[wave].step(hold, plate)
@@ -175,10 +182,12 @@ def main():
     print("wrote garbled_sweep.txt (one unreadable number)")
 
     # Searches with passes at 12.8 and 11.8, the larger drift and plate residue early or late
-    write_record("search_early.txt", calibration_record((12.8, 11.8), {3: -70e-6, 10: 40e-6}, {5: 0.8e-3, 13: 0.3e-3}),
-                 "passes 51 and 47, code 12, drift 0.070 mV, plate residue 0.8 mV")
-    write_record("search_late.txt", calibration_record((12.8, 11.8), {3: 40e-6, 10: -70e-6}, {5: 0.3e-3, 13: 0.8e-3}),
-                 "passes 51 and 47, code 12, drift 0.070 mV, plate residue 0.8 mV")
+    write_record("search_early.txt", calibration_record((12.8, 11.8), {3: -70e-6, 10: 40e-6}, {5: 0.8e-3, 13: 0.3e-3},
+                                                        gains={6: 0.96, 13: 1.02}),
+                 "passes 51 and 47, code 12, drift 0.070 mV, plate residue 0.8 mV, plate step 4% short")
+    write_record("search_late.txt", calibration_record((12.8, 11.8), {3: 40e-6, 10: -70e-6}, {5: 0.3e-3, 13: 0.8e-3},
+                                                       gains={6: 1.02, 13: 0.96}),
+                 "passes 51 and 47, code 12, drift 0.070 mV, plate residue 0.8 mV, plate step 4% short")
     write_record("search_13_strobes.txt", calibration_record((12.8, 11.8), {}, {}, strobes=13),
                  "the last trial never strobed")
 

@@ -52,6 +52,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Phase drivers after the replica switches were widened.** With their loads raised to 0.26 pF (rep_int) and 0.5 pF (chop), the drivers gave 535 ps edges, 76 ps of rise-fall mismatch and 70 ps of complement skew at slow_cold. Their last two stages now scale with the load (drive 4 and 7), for 102 ps, 34 ps and 6 ps.
 - **Plate select drivers.** The first inverter pairs on the seven plate lines gave 289 ps edges at slow_cold. They are about 2.7 times wider, for 111.5 ps.
 - **`m` on a resistor unit.** `lakro_runit m=16` gave one unit's resistance, because the kit's res_high_po takes mult for mismatch only. R_rep's sixteenth is sixteen separate instances.
+- **Plate selects ahead of the steering pair.** The plate selects passed two inverters and the steering pair four stages into 0.26 pF, so the first select crossed 179 to 308 ps before the steering pair's last crossing (drivers deck at the three corners), and part of the plate's charge was drawn from the taps while the replica still integrated. Read afterwards from the waveforms of the cal runs of revision fea4e7d, the plate step came out up to 10% short at tt and up to 18% short at fast_hot. Four inverters ahead of each select, two of them with 0.5 um gates and a wider PMOS in the first to keep rise and fall matched, now delay the selects by 107 to 230 ps behind the steering pair.
 - **Replica bias line.** 10 uA pulling the line down from vdd took about 16 cycles at slow_cold. A boost that stops once a copy of the OTA's diode conducts brings it to 9 cycles.
 
 ## Drawn integrator core
@@ -72,4 +73,5 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 ## Testbenches
 
 - **Trapezoidal ringing.** The trapezoidal rule rang by about 1 mV from step to step on the replica outputs in the start-up bench, which read as a settling failure. That bench uses Gear integration.
+- **Plate step read from the virtual ground's settling.** The first plate-step measurement took the replica's jump from the moment plate B began to move and read 384% at tt, because the replica still grows by about 3.5% after the integrating edge as its OTA settles. The bench now fits that growth against the code over each pass's whole-code trials and takes it out before comparing the jump.
 - **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
