@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the design started, and a second reading added three cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs of the schematic show now. Figures come from the schematic, in the ``.ci/run`` of revision f9c35c5, except where a row says it was run by hand.
+The plan was reviewed against the specification before the design started, and a second reading added three cases (R1 to R3). A third reading of the plan as changed for the offset averaging, the external-code mode, the drawn core and the model added R4 to R10. The calibration as built with fractional trials was then read once more from scratch, against the specification and the changed plan, with hand calculation and a bit-level model of the search (F1 to F6). That reading left out the driver delays beyond stage counts, the sums' settling, the latch's kickback, the offsets of the replica OTA and the CMFB, the layout and the model. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs show now. Figures come from the ``.ci/run`` of revision f44a565 from a fresh clone, on the extracted layout of the integrator cores and the schematic of the other blocks, except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,74 +16,157 @@ The plan was reviewed against the specification before the design started, and a
    * - D1
      - A threshold raised by half a step where it had to be lowered makes the search land one code low (code 11 at tt, corner 2.3% high).
      - major
-     - The trip point sits half a code step on the large-capacitance side, R_rep C(12.5) = a T_clk / k at tt.
+     - The trip point sat half a code step on the large-capacitance side for the integer search. With fractional trials it sits at the target itself (R4).
      - Logic bench over RC from 0.72 to 1.35 (``logic.failures``), cal at tt.
-     - Met: no failure in 200 cases, and tt calibrates to code 12.
+     - Met: no failure in 207 cases with no offset (worst 0.50 step), and tt calibrates to code 12.
    * - D2
      - Finite OTA bandwidth leaves the replica's charge short and raises the filter corner, both upward, with no budget line.
      - blocker
-     - Predistort the unit resistor for the simulated OTA bandwidth (``sizing/filter.py``) and set R_rep from the transistor replica at tt.
+     - Predistort the unit resistor for the simulated OTA bandwidth and the drawn core's capacitance (``sizing/filter.py``), and set R_rep from the replica's trip on the drawn core.
      - ``corner_typical`` at tt, then the corner at slow_cold and fast_hot.
-     - Met: 1.987 MHz at tt (code 12), 2.048 MHz at slow_cold and 1.971 MHz at fast_hot.
+     - Met: 1.987 MHz at tt (code 12), 1.998 MHz at slow_cold and 1.972 MHz at fast_hot.
    * - D3
      - Two comparator pairs at 0.90 V and 0.30 V leave one pair with 47 mV of overdrive at slow_cold, so the trip follows the replica's common mode.
      - major
      - Resistive sums (outp + thr_n)/2 and (outn + thr_p)/2 into one pfet_01v8_lvt pair at VCM, with a switch-free pair of sums for each chop state.
-     - ``benches/cmp.sp`` at slow_cold, and ``corner_mismatch`` at slow_cold.
-     - Met: 0.50 mV of trip shift for 20 mV of common mode on the comparator deck at slow_cold (run by hand), and ``corner_mismatch`` holds at slow_cold.
+     - ``benches/cmp.sp`` in the crossed-corner run, and ``corner_mismatch`` at slow_cold.
+     - Met: 0.41 to 0.43 mV of trip shift for 20 mV of common mode at every crossing (``make crossed``, revision 015fe1e), and ``corner_mismatch`` holds at slow_cold.
    * - D4
      - Replica and thresholds at vref/2 and the filter at VDD/3 put the same OTA's tail in triode at slow_cold.
      - major
      - One VCM of 5/12 vref from the ladder is every CMFB reference and the centre of every tap.
      - ``stab`` prints each OTA's tail Vds - Vdsat (row ``tail_headroom``).
-     - Met: 286 mV at slow_cold, the worst corner.
+     - Met: 287 mV at slow_cold, the worst corner, and 233 mV at sf_cold_lv, the worst crossing.
    * - D5
      - The replica OTA's offset reaches the comparator 1.5 times larger, 0.25% of corner per mV, with no budget line.
      - major
-     - Two passes, the second with the replica input and the thresholds swapped, and the rounded mean.
-     - ``corner_mismatch``, 8 samples at each corner; cal prints both passes' codes.
-     - Met: the passes differ by up to 4 codes in the mismatch samples, and every sample lands between 1.969 and 2.052 MHz.
+     - Two passes, the second with the replica input, the thresholds and the plate steps swapped, and the mean of their results.
+     - ``corner_mismatch``, 8 samples at each corner, cal prints both passes' results.
+     - Met: every sample lands between 1.968 and 2.002 MHz.
    * - D6
      - A strobe on the edge that starts the next reset loses half a code step within 50 ps.
      - major
      - Strobe on the falling edge in the middle of the hold cycle, register on the next rising edge.
      - cal prints the replica's drift between strobe and registering edge (row ``strobe_drift``, under 0.1 mV).
-     - Met at tt (0.019 mV) and slow_cold (0.002 mV). At fast_hot the latch's kickback after its decision reads 0.106 mV, on the pending list.
+     - Met: 0.003 mV at tt, 0.002 mV at slow_cold and 0.016 mV at fast_hot, after the latch's gates were sampled and its tail delayed (the kickback read 0.106 mV at fast_hot before).
    * - D7
      - An 8-cycle wait not tied to bias settling lets a wrong first bit through.
      - major
      - rst_n is released after the bias settles, and the logic waits 16 cycles after cal_en.
      - ``startup`` prints the replica OTA's settling in cycles (row ``replica_wake``).
-     - Met: 4.0 to 7.2 cycles over the three corners.
+     - Met: 4.5 to 5.1 cycles over the three corners.
    * - D8
      - The replica loads vref only while integrating, and its switch turns on late at slow_cold.
      - minor
      - A complementary steering pair sends R_rep's current into the virtual ground or joins the two R_rep ends, so vref sees one load in every phase.
      - cal at tt with the vref source at 1 kohm (row ``vref_source``), against the run at 100 ohm.
-     - Met: code 12 and trip code 12.338 against 12.335, corner within 0.01%.
+     - Met: code 12 at 1 kohm, as at 100 ohm.
    * - D9
      - With the kit's MIM edge term and the resistor's tc2, res high, cap high at 85 C needs code 0.7 of the old bank.
      - minor
      - 28 fixed and 31 switched units of 125 fF, nominal code 12, spanning 0.700 to 1.475.
-     - ``sizing/bank.py`` prints the code table from the kit's parameters.
-     - Met: codes 1.8 to 27.6, with the unit's heads 2.0 to 27.1.
+     - ``sizing/bank.py`` prints the code table from the kit's parameters, and the crossed corners reach both ends.
+     - Met: the crossings need codes from 1.98 (ff_rc_high) to 26.7 (ss_rc_low) on the drawn core (revision a873ed8).
    * - R1
      - Slow_cold, fast supply ramp: every leapfrog output at VDD lifts the virtual grounds, the input pairs turn off and an ordinary CMFB cannot recover.
      - major
      - The CMFB's sense side sets the first-stage loads, so they turn off when the outputs are high, and the vcm side injects into the first-stage outputs to turn the second stage on.
      - ``startup`` starts every output at VDD and every virtual ground at 1.6 V (row ``latched_start``).
-     - Met at every corner: no output latched.
+     - Met at every corner and every crossing: no output latched.
    * - R2
      - The rounded mean of two rounded codes does not cancel a latch offset of up to half a step (RC = 1.245 gives passes 5 and 4, code 5, corner 2.6% low).
      - major
-     - Two fractional bits in each pass with extra threshold taps, averaged and then rounded once. Not built.
+     - Two fractional trials in each pass, the sum of both 7-bit results rounded once (R4).
      - Logic bench with offsets of a quarter and a half step (row ``logic_offset``).
-     - Open: 286 of 800 cases off by more than half a step, on the pending list.
+     - Open: 2 of 808 cases off by more than half a step (286 of 800 with the integer search), the two cases of F2. On the pending list.
    * - R3
      - Calibrating with use_ext high puts code_ext on the replica's bank, every bit is kept, and done rises with code 31.
      - major
      - The banks follow the search until done, and code_ext applies only after done.
      - The logic bench gets this sequence when the external-code mode is added.
-     - Not built: the logic has no external-code mode yet.
+     - Not built: the logic has no external-code mode yet. On the pending list.
+   * - R4
+     - Fractional trials added to a trip that still sits half a step above the target round twice (fast_hot, needed 24.3, gives code 25 and 1.3% low).
+     - major
+     - The trip sits at the target, and code = min((S + 5) >> 3, 31) with S the sum of both passes' results 4n + f. R_rep was then set on the drawn core to balance the trip error of slow_cold and fast_hot (7 units).
+     - Logic bench over RC 0.72 to 1.35 with the measured 3 sigma offsets of both signs, cal at every corner.
+     - Met at the corners: trip minus ideal code +0.24 (tt), -0.27 (slow_cold) and +0.64 (fast_hot) step, codes 12, 4 and 24. The bench's worst case is in F1.
+   * - R5
+     - A fractional shift taken at code 12 is 0.71 of its size at code 0 and 1.47 at code 31, and at code 28 fraction 00 never occurs.
+     - minor
+     - The shift is made by charge: one bank unit on each side of the replica has its plate B stepped between ladder taps, and its charge spreads over the 28 + n + 1 units of the trial code, so the shift follows the code exactly. At code 31 the trials test code 31 with the threshold raised by the complement.
+     - Logic bench with needed codes 1, 2, 28 and 29, and cal's ``plate_shift`` row on the circuit's plate step.
+     - Met: worst 0.50 step with no offset over the bench, and the plate step within 14.2% of its size at every corner and sample.
+   * - R6
+     - The extracted core has no port inside either loop, and the tail's Vds - Vdsat names a schematic device.
+     - major
+     - The output stage's drains come out as ports drvp and drvn apart from voutp and voutn, in layout and schematic alike. The benches find the tail by its drain net.
+     - ``stab`` and the core bench on the extracted core at every corner.
+     - Met: both stability rows and ``tail_headroom`` run on the extracted cores (least differential margin 56.2 deg, common mode 59.8 deg), and the core bench gives 51.6 deg at fast_hot deg.
+   * - R7
+     - a3 fitted to the OTA's open-loop DC transfer makes the model's IIP3 about 22 dB low.
+     - major
+     - a3 from the first stage alone with its outputs held, swept +-50 mV.
+     - A make target compares the model's IIP3 with a transistor two-tone at tt.
+     - Not built: the model does not exist yet. On the pending list.
+   * - R8
+     - Extraction makes every finger a device, 4 to 5 times the CPU of a cal run, so CI could reach 25 to 50 min.
+     - minor
+     - ``layout/extract_merged.py`` merges parallel fingers of Magic's extraction (429 devices become 52) and keeps every capacitance.
+     - CI's wall time, recorded in the README. Extracted cal and hd3 at slow_cold timed alone first (5.5 and 5.8 min).
+     - Open: the merged extraction is in use, and the whole ``.ci/run`` took 75 minutes on 8 cores (51 minutes at revision fea4e7d, before the plate-step row and its planted fault), over the 30-minute aim and inside the 120-minute limit.
+   * - R9
+     - The channel benches include ``lakro_intcore.spice`` beside the extracted netlist, ngspice keeps the first definition, and a change of order would simulate the schematic under a figure that claims the layout.
+     - minor
+     - The benches include only the levels that the netlist does not define, and treat a redefinition warning as an error.
+     - Every channel bench, and the row ``drawn_core``, which holds the extracted capacitance on integrator 1's virtual ground.
+     - Met: 234.7 fF at every corner. The tests cover the level selection and the warning.
+   * - R10
+     - The replica decided with one output at 0.14 V at fast_hot, its output NMOS near the edge of saturation, which moves the replica's gain error with the corner.
+     - major
+     - The tap pair is 0.50 V apart, so the decision lies inside the filter's swing.
+     - cal prints the replica's lowest output at the strobes and the output NMOS's Vds - Vdsat at the fractional trials.
+     - Met: lowest output 0.20 V, Vds - Vdsat at least 79 mV over the three corners. The replica and the filter still drift apart by about 0.9 step from slow_cold to fast_hot.
+   * - F1
+     - At needed code 1.10 with a +3 sigma latch offset the chopped pass would read below zero and stops at result 0, so the code is 2, 0.90 step off (3.0% low). Needed codes below 28 e = 1.49 are affected, which lie outside RC 1.35.
+     - major
+     - None built. The crossings need code 1.98 at the lowest (ff_rc_high), about 1.8 with 3 sigma of replica mismatch. A negative fraction would need more trials than the 64-cycle limit leaves, and a smaller latch offset is on the pending list (``comparator_offset``).
+     - Logic bench with needed codes 1.10 and 1.25 (row ``logic_worst_step``).
+     - Open: worst 0.90 step against the 0.81 bound of the row. On the pending list.
+   * - F2
+     - The mean of the two passes sits e^2 (28 + N) / (1 - e^2) above the needed code, because each pass quantizes before the mean. At needed 2.4922 with a half-step offset the code is 3, 0.508 step off, so the half-step bound of ``logic_offset`` fails near every half code.
+     - minor
+     - None: any nonzero offset leaves a positive bias and fails some needed code within it of a half code. The bound reached with the measured offsets is derived below.
+     - Logic bench with needed code 2.4922 (row ``logic_offset``).
+     - Open: 2 of 808 cases, 0.508 step. On the pending list as out of reach for this search.
+   * - F3
+     - The corner budget's lines add to 5.2%, over the specification's 5%. Rounding, offset bias, bandwidth, window and reset lines follow the corner and add linearly (4.7%), and with the random lines the total is 5.3%.
+     - minor
+     - The corner rows rest on simulation over the corners, the mismatch samples and the crossings, with the margin measured there.
+     - ``corner``, ``corner_mismatch`` and the crossed-corner calibration.
+     - Met in simulation: from 1.968 to 2.002 MHz over the corners and samples (-1.6% to +0.1%), and 1.981 to 2.021 MHz over the crossings.
+   * - F4
+     - Pass 1 decides on one pair of resistive sums and pass 2 on the other, so their ratio errors are not cancelled by the chop: about 0.20% of RC at 3 sigma, with no budget line.
+     - minor
+     - None yet. Doubling the sums' area would bring it to 0.14%.
+     - Comparator deck over mismatch seeds, printing the trip in both chop states. Not run.
+     - Open: no deck isolates this term yet. On the pending list.
+   * - F5
+     - The plate selects passed two inverters and the steering pair four stages into 0.26 pF, so plate B moved before R_rep left the virtual ground, against the logic's stated order (the first select crossed 179 to 308 ps before the steering pair's last crossing on the drivers deck).
+     - minor
+     - Four inverters ahead of each select, two of them with 0.5 um gates, delay plate B behind the steering pair at every corner.
+     - The drivers deck prints the time from the steering pair's last crossing to the first select crossing (row ``driver_plate_order``, at least 50 ps).
+     - Met: 107 ps at the least, at fast_hot.
+   * - F6
+     - No circuit bench checked the size or sign of the plate step. A reversed plate bus turns rounding into truncation, up to a whole step off, and tt could still land on code 12.
+     - minor
+     - cal checks that each fractional trial tries code n + 1 (31 at the top) and measures the replica's jump at each plate step against (k - 3)/4 of the threshold over 28 + code.
+     - Row ``plate_shift``, with a planted fault that swaps two taps of one plate mux.
+     - Met: at most 14.2% at every corner and sample, and the planted fault is caught.
 
-The resistor noise of the planned impedance level was about 90 uVrms, not 80. Integrator 1 now peaks at 0.56 of the output, which lifts the passband gain to +4.6 dB and brings the whole channel to 75 uVrms at tt.
+The resistor noise of the planned impedance level was about 90 uVrms, not 80. Integrator 1 now peaks at 0.56 of the output, which lifts the passband gain to +4.6 dB and brings the whole channel to 73.8 uVrms at tt.
+
+Bound of the search with latch offsets
+--------------------------------------
+
+The latch pair's 3 sigma offset is 13.3 mV. The sums halve the residue, so it moves the threshold by twice that, a relative error e = 5.33% of the 0.50 V threshold. A pass then decides as if the needed code N were M = (28 + N) / (1 -+ e) - 28, and returns q = floor(4 M). The fractional edges scale by 1 / (1 -+ e), which moves them by at most 3 e / (8 (1 - e)) = 0.021 step. The sum of both passes is 8 (N + b) - x with x between 0 and 2 and b = e^2 (28 + N) / (1 - e^2), the bias of the mean, so the code floor((S + 5) / 8) lies within 5/8 + 0.021 + b of N. At N = 29 that is 0.81 step, the bound of ``logic_worst_step``, which holds from needed code 1.5 to 29. Below 28 e = 1.49 the chopped pass stops at result 0 and the bound no longer holds (F1). The half step of ``logic_offset`` cannot be reached with any nonzero offset, because b > 0 (F2).

@@ -1,6 +1,6 @@
 # LAKRO
 
-LAKRO is the channel-select filter of one baseband channel of a direct-conversion WCDMA receiver on SKY130. It is a fifth-order Butterworth low-pass with a 2.0 MHz corner that trims its own RC time constant at start-up. A passive real pole at the input is followed by a fourth-order opamp-RC leapfrog. A replica integrator, built from the same OTA, capacitor bank and resistor unit, integrates a reference for one period of the 26 MHz clock. A StrongARM latch compares its output with a fixed fraction of that reference, and a successive-approximation search in SystemVerilog sets the one 5-bit code that every capacitor bank holds.
+LAKRO is the channel-select filter of one baseband channel of a direct-conversion WCDMA receiver on SKY130. It is a fifth-order Butterworth low-pass with a 2.0 MHz corner that trims its own RC time constant at start-up. A passive real pole at the input is followed by a fourth-order opamp-RC leapfrog. A replica integrator, built from the same OTA, capacitor bank and resistor unit, integrates a reference for one period of the 26 MHz clock. A StrongARM latch compares its output with a fixed fraction of that reference, and a search in SystemVerilog sets the one 5-bit code that every capacitor bank holds.
 
 ```
               Rp           Rin1
@@ -11,52 +11,72 @@ LAKRO is the channel-select filter of one baseband channel of a direct-conversio
                  vss
  vref --[LADDER]--+-- vcm (every CMFB reference, vcm pin)
                   +-- thh, thl --[CHOP]--[R_rep, STEERING]--[REPLICA INT]--+
+                  +-- plate taps ------------[PLATE MUX]--------^          |
                   +-- thh, thl --[CHOP]--------------------------[SUMS]--[STRONGARM]-- dec
  clk, rst_n --> [SEARCH LOGIC] -- code[4:0] --> [DRIVERS] --> every bank
-                               -- rep_rst rep_int chop strobe cal_en --> [DRIVERS] --> replica, comparator
+                               -- rep_rst rep_int chop strobe cal_en plate[6:0] --> [DRIVERS] --> replica, comparator
  [BIAS: beta multiplier with start-up] --> every OTA
 ```
 
-Every circuit is hand-written SPICE under `circuit/`, one block a file, sized from gm/ID tables by the scripts in `sizing/`. The search logic is `rtl/lakro_cal.sv`.
+Every circuit is hand-written SPICE under `circuit/`, one block a file, sized from gm/ID tables by the scripts in `sizing/`. The integrator core (`lakro_intcore`: the OTA, its common-mode feedback and both capacitor banks with their switches) is drawn in `layout/lakro_intcore.py` and simulated in every channel bench from its extraction. The search logic is `rtl/lakro_cal.sv`.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models, junction areas and estimated wire loads, by the `.ci/run` of revision f9c35c5 from a fresh clone, which ran `signoff run signoff/lakro.toml` and ended SIGNOFF OPEN (the run of f331472 gave the same figures). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator.
+Every figure below comes from the `.ci/run` of revision f44a565 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| -3 dB corner after calibration | 1.987 MHz | 2.048 MHz | 1.971 MHz | 1.90 to 2.10 MHz |
-| Corner over 8 mismatch samples at each corner | 1.984 to 1.990 MHz | 1.985 to 2.052 MHz | 1.969 to 1.974 MHz | 1.90 to 2.10 MHz |
-| Corner with every resistor scaled by 0.8 and 1.2 | 1.985 and 2.008 MHz | | | 1.90 to 2.10 MHz |
-| Code found | 12 | 3 | 24 | |
-| Cycles from reset release to done | 47 | 47 | 47 | 64 |
-| Attenuation at 10 MHz | 71.4 dB | 70.6 dB | 71.3 dB | 55 dB min |
-| HD3, 500 kHz, 1 Vppd out | -82.3 dBc | -87.9 dBc | -71.2 dBc | -50 dBc |
-| Input noise, 1 kHz to 2 MHz, .noise | 75.3 uVrms | | | 120 uVrms |
-| Power while filtering, 1.8 V, 27 C | 6.77 mW | | | 9.5 mW |
-| Least OTA phase margin, differential | 66.2 deg | 72.3 deg | 60.8 deg | 50 deg |
-| Least OTA phase margin, common mode | 56.8 deg | 59.8 deg | 54.6 deg | 50 deg |
-| Bias settling after a supply ramp | 0.29 us | 0.65 us | 0.11 us | 20 us |
-| Replica OTA settling after cal_en | 4.4 cycles | 4.0 cycles | 7.2 cycles | 16 cycles (the logic's wait) |
-| Passband gain | +4.6 dB | +4.6 dB | +4.5 dB | |
+| -3 dB corner after calibration | 1.987 MHz | 1.998 MHz | 1.972 MHz | 1.90 to 2.10 MHz |
+| Corner over 8 mismatch samples | 1.983 to 1.990 MHz | 1.993 to 2.002 MHz | 1.968 to 1.975 MHz | 1.90 to 2.10 MHz |
+| Corner with every resistor scaled by 0.8 and 1.2 | 1.991 and 2.012 MHz |  |  | 1.90 to 2.10 MHz |
+| Corner with vref from 1 kohm | 1.987 MHz, code 12 |  |  | same code as at 100 ohm |
+| Code found (both passes' results) | 12 (47, 47) | 4 (14, 14) | 24 (95, 95) |  |
+| Trip minus ideal code | +0.24 step | -0.27 step | +0.64 step |  |
+| Cycles from reset release to done | 59 | 59 | 59 | 64 max |
+| Attenuation at 10 MHz | 71.3 dB | 71.6 dB | 71.3 dB | 55 dB min |
+| HD3, 500 kHz, 1 Vppd out | -82.3 dBc | -87.3 dBc | -71.0 dBc | -50 dBc max |
+| Input noise, 1 kHz to 2 MHz, .noise | 73.8 uVrms |  |  | 120 uVrms max |
+| Power while filtering, 1.8 V, 27 C | 6.77 mW |  |  | 9.5 mW max |
+| Least OTA phase margin, differential | 60.8 deg | 66.5 deg | 56.2 deg | 50 deg min |
+| Least OTA phase margin, common mode | 60.3 deg | 62.1 deg | 59.8 deg | 50 deg min |
+| Least OTA tail Vds - Vdsat | 578 mV | 287 mV | 838 mV | 50 mV min |
+| Bias settling after a supply ramp | 0.31 us | 0.68 us | 0.11 us | 20 us max |
+| Outputs latched after starting at VDD | 0 | 0 | 0 | 0 |
+| Replica OTA settling after cal_en | 4.5 cycles | 4.5 cycles | 5.1 cycles | 16 cycles max |
+| Replica drift, strobe to registering edge | 0.003 mV | 0.002 mV | 0.016 mV | 0.1 mV max |
+| Plate step error, fractional trials (worst of the samples too) | 14.2% | 11.1% | 11.3% | 20% max |
+| Replica's lowest output at the strobes | 0.23 V | 0.24 V | 0.20 V |  |
+| Replica output NMOS Vds - Vdsat at the fractional trials | 129 mV | 169 mV | 79 mV |  |
+| Phase line edge (slowest) | 80 ps | 112 ps | 69 ps | 150 ps max |
+| Driver rise against fall delay | 25 ps | 32 ps | 32 ps | 50 ps max |
+| Phase line against its complement | 0.7 ps | 6.0 ps | 1.5 ps | 50 ps max |
+| Code line edge (slowest) | 0.39 ns | 0.58 ns | 0.33 ns | 1 ns max |
+| Plate select after the steering pair | 147 ps | 230 ps | 107 ps | 50 ps min |
+| Drawn core alone in integrator 4's place, least loop margin (`signoff/intcore.toml`) | 59.2 deg | 63.9 deg | 51.6 deg | 50 deg min |
+| Passband gain | +4.6 dB | +4.6 dB | +4.5 dB |  |
+| Extracted capacitance on integrator 1's virtual ground | 234.7 fF | 234.7 fF | 234.7 fF | above 1 fF (drawn core in use) |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. Items that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`), and a worst |code - needed| of 0.90 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max). Both misses are on the pending list with their analysis.
+
+The aim of every corner and every mismatch sample within 3% of 2.0 MHz is reached in these runs: the calibrated corner spans 1.968 to 2.002 MHz (-1.6 to +0.1%). The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.64 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
 
 ![Calibrated response at the three corners](doc/response.png)
 
-The plot is drawn by `doc/plot_response.py` from the same run.
+The plot is drawn by `doc/plot_response.py` from the cal runs of the same CI run.
+
+Items that are not met or not built yet are listed in `signoff/pending`, which CI prints. The model, its code span and IIP3, the external-code mode, the OpenROAD flow of the logic and the drift row are not built yet. `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground (234.7 fF), which the schematic does not have.
 
 ## Getting started
 
-You need the machine's `signoff` command, ngspice, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and only its last line `SIGNOFF PASS` means signed off. While items stay on the pending list the verdict is `SIGNOFF OPEN`.
+You need the machine's `signoff` command, ngspice, Magic, KLayout, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and only its last line `SIGNOFF PASS` means signed off. While items stay on the pending list the verdict of `signoff/lakro.toml` is `SIGNOFF OPEN`.
 
-Run the whole-channel calibration at the typical corner (this also sets up the Python packages and builds the logic):
+Run the whole-channel calibration at the typical corner (this also sets up the Python packages, builds the logic and draws and extracts the core):
 
 ```
 make cal
 ```
 
-It prints the code, both passes' codes, the cycles to done and the corner for tt, for tt with the resistors scaled by 0.8 and 1.2, and for tt with vref from 1 kohm. The four runs take about 4 minutes on 8 cores.
+It prints the code, both passes' results, the cycles to done and the corner for tt, for tt with the resistors scaled by 0.8 and 1.2, and for tt with vref from 1 kohm.
 
 Run the tests:
 
@@ -64,7 +84,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check at every corner (about 20 minutes on 8 cores), and `.ci/run` does all of it from a fresh clone.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. The last `.ci/run` (f44a565) took 75 minutes of wall time on 8 cores. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Ports
 
@@ -76,26 +96,35 @@ make test
 | vref | in | 1.2 V from 100 ohm, present whenever the filter runs |
 | vcm | out | 5/12 of vref (0.50 V), high impedance, for the driving stage |
 | clk | in | 26 MHz reference clock (to the search logic) |
-| rst_n | in | active low; its release starts a calibration |
+| rst_n | in | active low, its release starts a calibration |
 | done | out | high once the code is found and latched |
 | code[4:0] | out | the code in use |
 
-`lakro_top` carries the analog ports and the logic lines (`l_rst`, `l_int`, `l_chop`, `l_strobe`, `l_calen`, `l_c0` to `l_c4` in, `dec` out) between the channel and `lakro_cal`.
+`lakro_top` carries the analog ports and the logic lines between the channel and `lakro_cal`: `l_rst`, `l_int`, `l_chop`, `l_strobe`, `l_calen`, `l_c0` to `l_c4` and `l_plate0` to `l_plate6` in, and `dec` out.
 
 ## Calibration
 
-Release rst_n once the bias has settled (0.65 us after the supply ramp at slow_cold). cal_en then rises, and the logic waits 16 cycles for the replica OTA, which settles in 4 to 7 cycles. Each pass tries 5 bits, MSB first, 3 cycles a bit: the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A bit is kept while the replica ends above the threshold. The second pass swaps the replica input and the thresholds, so offsets enter the two passes with opposite signs. The code is the mean of the two passes, rounded up at one half, and done rises on the 47th rising edge after the release. After done the replica OTA is switched off and the banks hold the code until the next reset.
+Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold). cal_en then rises, and the logic waits 16 cycles for the replica OTA, which settles in 4.5 to 5.1 cycles. Each pass has 7 trials of 3 cycles. In each trial the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A trial is kept while the replica ends above the threshold, which means that the capacitance is still too small.
+
+The first 5 trials find the integer code n, MSB first. The last two are fractional trials of code n + 1: one extra bank unit on each side of the replica has its top plate on the virtual ground, and its plate B steps from VCM to a ladder tap once R_rep is steered away at the end of the integration. The injected charge moves the replica's output by half a step, then by a quarter or three quarters of a step, of whatever code is tried, because the unit is one of the 28 + n + 1 units that the charge spreads over. Each pass so gives a 7-bit result 4n + f. The second pass swaps the replica input, the thresholds and the sides of the plate step, so offsets enter the two passes with opposite signs. The code is min((S + 5) >> 3, 31), with S the sum of both results, and done rises on the 59th rising edge after the release. After done cal_en falls, the replica OTA is switched off, and the banks hold the code until the next reset.
 
 During reset the code is 12, the nominal, so an uncalibrated channel sits near its typical corner. An external-code mode is not built yet. When it is, the banks must follow the search until done and take the external code only after done, because an external code on the replica's bank during the search makes every trial keep its bit.
+
+## Drawn integrator core
+
+![Layout of the integrator core](doc/intcore_layout.png)
+
+`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot. The plot is drawn by `doc/plot_layout.py` (`make layout-plot`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block |
+| `layout/` | the core's layout script and its merged extraction |
 | `sizing/` | gm/ID tables (`make gmid`), the leapfrog synthesis and predistortion, the bank's code table, and each block's sizing |
 | `rtl/` | search logic, its cosimulation wrapper and testbenches |
-| `benches/` | ngspice decks and the commands that build them, and the measurement code |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures and the datasheet plot |
+| `benches/` | ngspice decks and the commands that build them, the measurement code, and the crossed-corner configuration |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement code with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, crossed corners, plots and the scripts that draw them |
