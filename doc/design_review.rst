@@ -114,7 +114,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - ``layout/extract_merged.py`` merges parallel fingers of Magic's extraction (429 devices become 52) and keeps every capacitance.
      - CI's wall time, recorded in the README. Extracted cal and hd3 at slow_cold timed alone first (5.5 and 5.8 min).
-     - Open: the merged extraction is in use, and the whole ``.ci/run`` took 75 minutes on 8 cores (51 minutes at revision fea4e7d, before the plate-step row and its planted fault), over the 30-minute aim and inside the 120-minute limit.
+     - Open: the merged extraction is in use, and the whole ``.ci/run`` took 75 minutes on 8 cores, and 68 minutes for revision 0607716 (51 minutes at revision fea4e7d, before the plate-step row and its planted fault), over the 30-minute aim and inside the 120-minute limit.
    * - R9
      - The channel benches include ``lakro_intcore.spice`` beside the extracted netlist, ngspice keeps the first definition, and a change of order would simulate the schematic under a figure that claims the layout.
      - minor
@@ -162,7 +162,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - cal checks that each fractional trial tries code n + 1 (31 at the top) and measures the replica's jump at each plate step against (k - 3)/4 of the threshold over 28 + code.
      - Row ``plate_shift``, with a planted fault that swaps two taps of one plate mux.
-     - Met: at most 14.2% at every corner and sample, and the planted fault is caught.
+     - Met: at most 14.2% at every corner and sample (16.0% in the repeat run of revision 0607716), and the planted fault is caught at 100 to 104%.
 
 The resistor noise of the planned impedance level was about 90 uVrms, not 80. Integrator 1 now peaks at 0.56 of the output, which lifts the passband gain to +4.6 dB and brings the whole channel to 73.8 uVrms at tt.
 

@@ -56,6 +56,8 @@ Every figure below comes from the `.ci/run` of revision f44a565 from a fresh clo
 | Passband gain | +4.6 dB | +4.6 dB | +4.5 dB |  |
 | Extracted capacitance on integrator 1's virtual ground | 234.7 fF | 234.7 fF | 234.7 fF | above 1 fF (drawn core in use) |
 
+A second `.ci/run`, on revision 0607716, which changed only documents, gave the same codes and corners at every corner and sample and the same figures from the stability, start-up, HD3 and driver benches. The calibration transients were not repeated exactly: a pass result moved by one in some mismatch samples, the trip code by up to 0.03 step, the replica's output margin by up to 4 mV and the plate step error by up to 8 percentage points (worst 16.0% in that run), so that last figure has less margin to its 20% row than the table shows. The cause of the difference was not traced.
+
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`), and a worst |code - needed| of 0.90 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max). Both misses are on the pending list with their analysis.
 
 The aim of every corner and every mismatch sample within 3% of 2.0 MHz is reached in these runs: the calibrated corner spans 1.968 to 2.002 MHz (-1.6 to +0.1%). The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.64 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
@@ -84,7 +86,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. The last `.ci/run` (f44a565) took 75 minutes of wall time on 8 cores. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. The last `.ci/run` (0607716) took 68 minutes of wall time on 8 cores, and the one before it (f44a565) 75 minutes. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Ports
 
