@@ -104,7 +104,7 @@ def at(time, wave, when):
 
 def search_result(env, time, waves):
     """Done time, final code, each pass's result, and the replica at the strobes."""
-    missing = [name for name in WAVES if name not in waves]
+    missing = [name for name in WAVES + [f"v({line})" for line in PLATE_LINES] if name not in waves]
     pairs = [name for name in waves if name.endswith("[vds]") and name.replace("[vds]", "[vdsat]") in waves]
     if missing or not pairs:
         raise BenchError(f"the record lacks {', '.join(missing) or 'the output devices Vds and Vdsat'}")

@@ -144,6 +144,25 @@ def test_search_takes_the_worst_trial_in_either_order(name):
     assert values["rep_margin_mv"] == pytest.approx((0.5 - 0.25 * 40.3 / 40 - 0.12) * 1e3, abs=1e-3)
 
 
+def test_plate_step_of_the_wrong_sign():
+    print("reading a search whose plate steps move the replica the wrong way")
+    assert search("search_reversed_plate.txt")["plate_shift_error_pct"] == pytest.approx(200.0, abs=1e-3)
+
+
+def test_plate_step_needs_one_selected_input():
+    import cal
+
+    time, waves = record("search_early.txt")
+    waves["v(l_plate0)"] = waves["v(l_plate6)"].copy()
+    waves["v(l_plate6)"] = np.maximum(waves["v(l_plate6)"], waves["v(l_plate5)"])
+    with pytest.raises(cal.BenchError, match="selects plate inputs"):
+        cal.search_result({"vdd": 1.8}, time, waves)
+    time, waves = record("search_early.txt")
+    waves["v(xdut.xrep.platep)"] = np.full_like(time, 0.5)
+    with pytest.raises(cal.BenchError, match="did not move"):
+        cal.search_result({"vdd": 1.8}, time, waves)
+
+
 def test_search_needs_every_strobe_and_vector():
     import cal
 
@@ -151,6 +170,10 @@ def test_search_needs_every_strobe_and_vector():
         search("search_13_strobes.txt")
     time, waves = record("search_early.txt")
     del waves["v(dec)"]
+    with pytest.raises(cal.BenchError, match="lacks"):
+        cal.search_result({"vdd": 1.8}, time, waves)
+    time, waves = record("search_early.txt")
+    del waves["v(l_plate3)"]
     with pytest.raises(cal.BenchError, match="lacks"):
         cal.search_result({"vdd": 1.8}, time, waves)
 

@@ -188,6 +188,9 @@ def main():
     write_record("search_late.txt", calibration_record((12.8, 11.8), {3: 40e-6, 10: -70e-6}, {5: 0.3e-3, 13: 0.8e-3},
                                                        gains={6: 1.02, 13: 0.96}),
                  "passes 51 and 47, code 12, drift 0.070 mV, plate residue 0.8 mV, plate step 4% short")
+    write_record("search_reversed_plate.txt",
+                 calibration_record((12.8, 11.8), {}, {}, gains={5: -1.0, 6: -1.0, 12: -1.0, 13: -1.0}),
+                 "every plate step of the wrong sign, 200% off")
     write_record("search_13_strobes.txt", calibration_record((12.8, 11.8), {}, {}, strobes=13),
                  "the last trial never strobed")
 

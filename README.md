@@ -22,7 +22,7 @@ Every circuit is hand-written SPICE under `circuit/`, one block a file, sized fr
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision f44a565 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator.
+Every figure below comes from the `.ci/run` of revision f44a565 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The driver rows come from the drivers deck alone on their schematic, the core bench row from the extracted core alone, and the logic figures from the RTL in Verilator.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ make test
 
 ## Calibration
 
-Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold). cal_en then rises, and the logic waits 16 cycles for the replica OTA, which settles in 4.5 to 5.1 cycles. Each pass has 7 trials of 3 cycles. In each trial the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A trial is kept while the replica ends above the threshold, which means that the capacitance is still too small.
+Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold in the run of f44a565). cal_en then rises, and the logic waits 16 cycles for the replica OTA, which settles in 4.5 to 5.1 cycles in that run (extracted cores). Each pass has 7 trials of 3 cycles. In each trial the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A trial is kept while the replica ends above the threshold, which means that the capacitance is still too small.
 
 The first 5 trials find the integer code n, MSB first. The last two are fractional trials of code n + 1: one extra bank unit on each side of the replica has its top plate on the virtual ground, and its plate B steps from VCM to a ladder tap once R_rep is steered away at the end of the integration. The injected charge moves the replica's output by half a step, then by a quarter or three quarters of a step, of whatever code is tried, because the unit is one of the 28 + n + 1 units that the charge spreads over. Each pass so gives a 7-bit result 4n + f. The second pass swaps the replica input, the thresholds and the sides of the plate step, so offsets enter the two passes with opposite signs. The code is min((S + 5) >> 3, 31), with S the sum of both results, and done rises on the 59th rising edge after the release. After done cal_en falls, the replica OTA is switched off, and the banks hold the code until the next reset.
 
@@ -116,7 +116,7 @@ During reset the code is 12, the nominal, so an uncalibrated channel sits near i
 
 ![Layout of the integrator core](doc/intcore_layout.png)
 
-`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot. The plot is drawn by `doc/plot_layout.py` (`make layout-plot`).
+`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot, on the extracted core in the run of f44a565. The plot is drawn by `doc/plot_layout.py` (`make layout-plot`).
 
 ## Layout of the repository
 

@@ -42,6 +42,8 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Rounded mean of two rounded codes.** With the measured latch offset of about half a code step, 286 of 800 offset cases of the logic bench landed more than half a step from the ideal code. Each pass now adds two fractional trials, made by a charge step on one extra unit capacitor at each virtual ground, and the code is the rounded sum of both 7-bit results: 0 of 800.
 - **Plate step on the integrating edge.** Stepping plate B as integration began drew its charge through the loaded ladder while R_rep was integrating, and the taps' sag cut the injected charge by 10 to 29% (found by reading the plan). The plate now steps at the edge that starts the hold, when R_rep is steered away.
 - **Top clamp of a pass.** A pass that keeps every bit read 127 for any needed code above 31, so with a 5.3% latch offset a needed code of 28 came out 29. At the top the fractional trials test code 31 with the threshold raised by the complement of the shift.
+- **Bottom of the chopped pass.** With a latch offset of +3 sigma and a needed code below 1.49, the chopped pass would read below code 0 and stops at result 0, so needed code 1.10 gives code 2, 0.90 step off (logic bench, row logic_worst_step). The bound of 0.81 step was derived without that clip. Not fixed: a negative fraction needs more trials than the 64-cycle limit leaves, and no corner or crossing needs a code below 1.98.
+- **Bias of the two-pass mean.** The passes read through thresholds (1 - e) and (1 + e), so their mean sits e^2 (28 + N) / (1 - e^2) high, and with a half-step offset needed code 2.4922 gives code 3, 0.508 step off (row logic_offset, 2 of 808 cases). The bench's grid had missed both cases. Not fixed: each pass quantizes before the mean, so any nonzero offset fails some needed code near a half step.
 - **Logic bench tie.** At whole needed codes the trial at the needed code ties, so the passes read 4t - 1 or 4t. The check accepts either.
 - **Cosimulation smoke deck.** With done at cycle 59 the deck's 2.1 us window was too short (now 2.8 us), and `let kept = decision > 0.9` in the control language wrote a file named `0.9` (now an `if`).
 
@@ -52,7 +54,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Phase drivers after the replica switches were widened.** With their loads raised to 0.26 pF (rep_int) and 0.5 pF (chop), the drivers gave 535 ps edges, 76 ps of rise-fall mismatch and 70 ps of complement skew at slow_cold. Their last two stages now scale with the load (drive 4 and 7), for 102 ps, 34 ps and 6 ps.
 - **Plate select drivers.** The first inverter pairs on the seven plate lines gave 289 ps edges at slow_cold. They are about 2.7 times wider, for 111.5 ps.
 - **`m` on a resistor unit.** `lakro_runit m=16` gave one unit's resistance, because the kit's res_high_po takes mult for mismatch only. R_rep's sixteenth is sixteen separate instances.
-- **Plate selects ahead of the steering pair.** The plate selects passed two inverters and the steering pair four stages into 0.26 pF, so the first select crossed 179 to 308 ps before the steering pair's last crossing (drivers deck at the three corners), and part of the plate's charge was drawn from the taps while the replica still integrated. Read afterwards from the waveforms of the cal runs of revision fea4e7d, the plate step came out up to 10% short at tt and up to 18% short at fast_hot. Four inverters ahead of each select, two of them with 0.5 um gates and a wider PMOS in the first to keep rise and fall matched, now delay the selects by 107 to 230 ps behind the steering pair.
+- **Plate selects ahead of the steering pair.** The plate selects passed two inverters and the steering pair four stages into 0.26 pF, so the first select crossed 179 to 308 ps before the steering pair's last crossing (drivers deck at the three corners), and part of the plate's charge was drawn from the taps while the replica still integrated. Read afterwards from the waveforms of the cal runs of revision fea4e7d, the plate step came out up to 10% short at tt and up to 18% short at fast_hot. Four inverters ahead of each select, two of them with 0.5 um gates and a wider PMOS in the first to keep rise and fall matched, now delay the selects by 107 to 230 ps behind the steering pair. Two minimum inverters ahead of the select stage were not enough (still 38 to 48 ps early), and one and then two 0.5 um stages gave 115 and 64 ps between rise and fall at slow_cold, over the 50 ps row, until the first stage's PMOS was widened to 1.6 um (32 ps).
 - **Replica bias line.** 10 uA pulling the line down from vdd took about 16 cycles at slow_cold. A boost that stops once a copy of the OTA's diode conducts brings it to 9 cycles.
 
 ## Drawn integrator core
@@ -74,4 +76,5 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 
 - **Trapezoidal ringing.** The trapezoidal rule rang by about 1 mV from step to step on the replica outputs in the start-up bench, which read as a settling failure. That bench uses Gear integration.
 - **Plate step read from the virtual ground's settling.** The first plate-step measurement took the replica's jump from the moment plate B began to move and read 384% at tt, because the replica still grows by about 3.5% after the integrating edge as its OTA settles. The bench now fits that growth against the code over each pass's whole-code trials and takes it out before comparing the jump.
+- **Less-than in the control language.** `let early = a < b ? a : b` in the drivers deck read `<` as a redirection and left the vector undefined. The deck uses `lt`.
 - **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
