@@ -63,10 +63,12 @@ cclk clk 0 50f
 vrst rst_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd})
 rrst rst_src rst_n 50
 crst rst_n 0 50f
-* Search logic
-acal_in [clk rst_n dec] [cal_clk cal_rst_n cal_cmp] lakro_cal_in
+* Search logic, with the external code held off
+vext ext_low 0 0
+acal_in [clk rst_n dec ext_low ext_low ext_low ext_low ext_low ext_low]
++ [cal_clk cal_rst_n cal_cmp cal_use_ext cal_ext4 cal_ext3 cal_ext2 cal_ext1 cal_ext0] lakro_cal_in
 .model lakro_cal_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-acal [cal_cmp cal_rst_n cal_clk] [{digital}] lakro_cal
+acal [cal_ext4 cal_ext3 cal_ext2 cal_ext1 cal_ext0 cal_use_ext cal_cmp cal_rst_n cal_clk] [{digital}] lakro_cal
 .model lakro_cal d_cosim(simulation="./lakro_cal_cosim.so" delay=100p)
 acal_out [{digital}] [{outputs}] lakro_cal_out
 .model lakro_cal_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=100p t_fall=100p)
@@ -219,7 +221,7 @@ def search_code(results):
     """The code from the sum of both passes, rounded half up on the 1/8 grid and clamped at 31."""
     if len(results) != 2 or any(not 0 <= result <= 127 for result in results):
         raise BenchError(f"pass results {results} are not two 7-bit numbers")
-    return min((sum(results) + 5) >> 3, 31)
+    return min((sum(results) + 4) >> 3, 31)
 
 
 def trip_code(trials):

@@ -17,10 +17,12 @@ vrst rst_src 0 pwl(0 0 100n 0 100.1n {vdd})
 rrst rst_src rst_n 50
 crst rst_n 0 50f
 
-* Search logic through d_cosim
-acal_in [clk rst_n dec] [cal_clk cal_rst_n cal_cmp] lakro_cal_in
+* Search logic through d_cosim, with the external code held off
+vext ext_low 0 0
+acal_in [clk rst_n dec ext_low ext_low ext_low ext_low ext_low ext_low]
++ [cal_clk cal_rst_n cal_cmp cal_use_ext cal_ext4 cal_ext3 cal_ext2 cal_ext1 cal_ext0] lakro_cal_in
 .model lakro_cal_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-acal [cal_cmp cal_rst_n cal_clk] [cal_p6 cal_p5 cal_p4 cal_p3 cal_p2 cal_p1 cal_p0 cal_done cal_c4 cal_c3
+acal [cal_ext4 cal_ext3 cal_ext2 cal_ext1 cal_ext0 cal_use_ext cal_cmp cal_rst_n cal_clk] [cal_p6 cal_p5 cal_p4 cal_p3 cal_p2 cal_p1 cal_p0 cal_done cal_c4 cal_c3
 + cal_c2 cal_c1 cal_c0 cal_calen cal_strobe cal_chop cal_int cal_rst] lakro_cal
 .model lakro_cal d_cosim(simulation="build/rtl/lakro_cal_cosim.so" delay=100p)
 acal_out [cal_p6 cal_p5 cal_p4 cal_p3 cal_p2 cal_p1 cal_p0 cal_done cal_c4 cal_c3 cal_c2 cal_c1 cal_c0
@@ -99,7 +101,7 @@ let pass1 = 0
 let pass2 = 0
 let trial = 0
 repeat 14
-  let edge = t_first_edge + (16 + 3 * trial + 3) * $period - 0.2e-9
+  let edge = t_first_edge + (18 + 3 * trial + 3) * $period - 0.2e-9
   meas tran decision find v(dec) at=$&edge
   let kept = 0
   if decision > 0.9

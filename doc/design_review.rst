@@ -78,17 +78,17 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - Two fractional trials in each pass, the sum of both 7-bit results rounded once (R4).
      - Logic bench with offsets of a quarter and a half step (row ``logic_offset``).
-     - Open: 2 of 808 cases off by more than half a step (286 of 800 with the integer search), the two cases of F2. On the pending list.
+     - Open: 2 of 808 cases off by more than half a step (286 of 800 with the integer search), the two cases of F2, with a rounding of 5/8 and of 4/8 alike. On the pending list.
    * - R3
      - Calibrating with use_ext high puts code_ext on the replica's bank, every bit is kept, and done rises with code 31.
      - major
      - The banks follow the search until done, and code_ext applies only after done.
-     - The logic bench gets this sequence when the external-code mode is added.
-     - Not built: the logic has no external-code mode yet. On the pending list.
+     - Logic bench: a calibration with use_ext held high from reset, use_ext toggled after done, a reset in mid-search and a second calibration after done (row ``logic_bench``), and a planted fault that lets code_ext reach the banks during the search.
+     - Met: no failed check, and the planted fault fails 7 checks.
    * - R4
      - Fractional trials added to a trip that still sits half a step above the target round twice (fast_hot, needed 24.3, gives code 25 and 1.3% low).
      - major
-     - The trip sits at the target, and code = min((S + 5) >> 3, 31) with S the sum of both passes' results 4n + f. R_rep was then set on the drawn core to balance the trip error of slow_cold and fast_hot (7 units).
+     - The trip sits at the target, and code = min((S + 4) >> 3, 31) with S the sum of both passes' results 4n + f (first built with S + 5, see F1). R_rep was then set on the drawn core to balance the trip error of slow_cold and fast_hot (7 units).
      - Logic bench over RC 0.72 to 1.35 with the measured 3 sigma offsets of both signs, cal at every corner.
      - Met at the corners: trip minus ideal code +0.24 (tt), -0.27 (slow_cold) and +0.64 (fast_hot) step, codes 12, 4 and 24. The bench's worst case is in F1.
    * - R5
@@ -107,8 +107,8 @@ The plan was reviewed against the specification before the design started, and a
      - a3 fitted to the OTA's open-loop DC transfer makes the model's IIP3 about 22 dB low.
      - major
      - a3 from the first stage alone with its outputs held, swept +-50 mV.
-     - A make target compares the model's IIP3 with a transistor two-tone at tt.
-     - Not built: the model does not exist yet. On the pending list.
+     - ``make iip3`` compares the model's IIP3 with a transistor two-tone at tt, same tones, amplitude and code.
+     - Met: a3 of the first stage alone is -10 V^-2 at tt. The model gives 56.4 dBV and the transistors 53.5 dBV, 2.9 dB apart.
    * - R8
      - Extraction makes every finger a device, 4 to 5 times the CPU of a cal run, so CI could reach 25 to 50 min.
      - minor
@@ -130,15 +130,15 @@ The plan was reviewed against the specification before the design started, and a
    * - F1
      - At needed code 1.10 with a +3 sigma latch offset the chopped pass would read below zero and stops at result 0, so the code is 2, 0.90 step off (3.0% low). Needed codes below 28 e = 1.49 are affected, which lie outside RC 1.35.
      - major
-     - None built. The crossings need code 1.98 at the lowest (ff_rc_high), about 1.8 with 3 sigma of replica mismatch. A negative fraction would need more trials than the 64-cycle limit leaves, and a smaller latch offset is on the pending list (``comparator_offset``).
-     - Logic bench with needed codes 1.10 and 1.25 (row ``logic_worst_step``).
-     - Open: worst 0.90 step against the 0.81 bound of the row. On the pending list.
+     - The rounding of the sum is half a step, with nothing added for each pass's truncation, so code = min((S + 4) >> 3, 31). A pass stopped at result 0 reads the mean high, and so does the offset's bias b, which the dropped eighth offsets. When the passes agree S is even and the code is the same as with S + 5. A negative fraction would need more trials than the 64-cycle limit leaves.
+     - Logic bench with needed codes 1.0, 1.10 and 1.25 (row ``logic_worst_step``).
+     - Met: code 1 at needed 1.10, and the bench's worst case is 0.62 step (0.90 with S + 5).
    * - F2
      - The mean of the two passes sits e^2 (28 + N) / (1 - e^2) above the needed code, because each pass quantizes before the mean. At needed 2.4922 with a half-step offset the code is 3, 0.508 step off, so the half-step bound of ``logic_offset`` fails near every half code.
      - minor
      - None: any nonzero offset leaves a positive bias and fails some needed code within it of a half code. The bound reached with the measured offsets is derived below.
      - Logic bench with needed code 2.4922 (row ``logic_offset``).
-     - Open: 2 of 808 cases, 0.508 step. On the pending list as out of reach for this search.
+     - Open: 2 of 808 cases, 0.508 step, with a rounding of 5/8 and of 4/8 alike. On the pending list as out of reach for this search after three attempts.
    * - F3
      - The corner budget's lines add to 5.2%, over the specification's 5%. Rounding, offset bias, bandwidth, window and reset lines follow the corner and add linearly (4.7%), and with the random lines the total is 5.3%.
      - minor
@@ -169,4 +169,4 @@ The resistor noise of the planned impedance level was about 90 uVrms, not 80. In
 Bound of the search with latch offsets
 --------------------------------------
 
-The latch pair's 3 sigma offset is 13.3 mV. The sums halve the residue, so it moves the threshold by twice that, a relative error e = 5.33% of the 0.50 V threshold. A pass then decides as if the needed code N were M = (28 + N) / (1 -+ e) - 28, and returns q = floor(4 M). The fractional edges scale by 1 / (1 -+ e), which moves them by at most 3 e / (8 (1 - e)) = 0.021 step. The sum of both passes is 8 (N + b) - x with x between 0 and 2 and b = e^2 (28 + N) / (1 - e^2), the bias of the mean, so the code floor((S + 5) / 8) lies within 5/8 + 0.021 + b of N. At N = 29 that is 0.81 step, the bound of ``logic_worst_step``, which holds from needed code 1.5 to 29. Below 28 e = 1.49 the chopped pass stops at result 0 and the bound no longer holds (F1). The half step of ``logic_offset`` cannot be reached with any nonzero offset, because b > 0 (F2).
+The latch pair's 3 sigma offset is 13.3 mV. The sums halve the residue, so it moves the threshold by twice that, a relative error e = 5.33% of the 0.50 V threshold. A pass then decides as if the needed code N were M = (28 + N) / (1 -+ e) - 28, and returns q = floor(4 M). The fractional edges scale by 1 / (1 -+ e), which moves them by at most 3 e / (8 (1 - e)) = 0.021 step. The sum of both passes is 8 (N + b) - x with x between 0 and 2 and b = e^2 (28 + N) / (1 - e^2), the bias of the mean. The code floor((S + 5) / 8) of the first build lies within 5/8 + 0.021 + b of N, 0.81 step at N = 29, the bound of ``logic_worst_step``. The code floor((S + 4) / 8) lies between N + b - 3/4 and N + b + 1/2, so within 3/4 + 0.021 = 0.77 step for b up to 1/8 and 1/2 + b + 0.021 above, 0.68 step at N = 29. Below 28 e = 1.49 the chopped pass stops at result 0 and the bound no longer holds, and the logic bench's cases there land within 0.25 step (F1). The half step of ``logic_offset`` cannot be reached with any nonzero offset, because b > 0 (F2).

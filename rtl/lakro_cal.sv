@@ -4,6 +4,8 @@ module lakro_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       use_ext,
+    input  logic [4:0] code_ext,
     output logic       rep_rst,
     output logic       rep_int,
     output logic       chop,
@@ -18,7 +20,7 @@ module lakro_cal (
   localparam logic [4:0] TOP_CODE = 5'd31;
   localparam logic [3:0] LAST_WAIT = 4'd15;
   localparam logic [6:0] PLATE_VCM = 7'b0001000;
-  localparam logic [8:0] ROUNDING = 9'd5;
+  localparam logic [8:0] ROUNDING = 9'd4;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -36,6 +38,7 @@ module lakro_cal (
   logic       fraction_half;
   logic       fraction_first;
   logic [6:0] first_result;
+  logic [4:0] found;
   logic       hold;
   logic       strobe_armed;
 
@@ -66,15 +69,31 @@ module lakro_cal (
   // Plate B of the side fed from the upper tap steps up to lower the threshold, and the chop swaps the sides
   assign plate_shifted = (chop ^ top) ? (PLATE_VCM >> shift) : (PLATE_VCM << shift);
 
-  // Sum both passes in 9 bits, because two results of 127 and the rounding overflow 8 bits
+  // Sum both passes in 9 bits, because two results of 127 and the rounding overflow 8 bits. The
+  // rounding is half a step with nothing added for each pass's truncation to the quarter below: a latch
+  // offset reads the mean high by about e^2 (28 + N), and a pass stopped at result 0 has read below
+  // code 0. When the passes agree the sum is even and 4 or 5 give the same code.
   assign result    = {whole, fraction_first, keep};
   assign sum       = {2'b00, first_result} + {2'b00, result} + ROUNDING;
   assign mean      = 6'(sum >> 3);
   assign code_mean = mean[5] ? TOP_CODE : mean[4:0];
 
-  // Search sequence
+  // Release synchroniser
+  // rst_n clears every register at once, but its release reaches the search through two flops, so
+  // no register can see the release one edge before another when it comes close to a clock edge.
+  logic [1:0] release_sync;
+  logic       run_n;
+
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n) release_sync <= '0;
+    else release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign run_n = release_sync[1];
+
+  // Search sequence
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
       state          <= IDLE;
       wait_count     <= '0;
       mask           <= '0;
@@ -82,6 +101,7 @@ module lakro_cal (
       fraction_half  <= 1'b0;
       fraction_first <= 1'b0;
       first_result   <= '0;
+      found          <= NOMINAL_CODE;
       code           <= NOMINAL_CODE;
       plate          <= PLATE_VCM;
       cal_en         <= 1'b0;
@@ -132,7 +152,8 @@ module lakro_cal (
             cal_en        <= 1'b0;
             done          <= 1'b1;
             fraction_half <= 1'b0;
-            code          <= code_mean;
+            found         <= code_mean;
+            code          <= use_ext ? code_ext : code_mean;
           end else begin
             state   <= RESET;
             rep_rst <= 1'b1;
@@ -156,14 +177,18 @@ module lakro_cal (
           end
         end
 
+        // The banks follow every trial of the search, because an external code on the replica's bank
+        // would make each trial keep its bit. The external code is taken only from here on.
+        FINISHED: code <= use_ext ? code_ext : found;
+
         default: state <= FINISHED;
       endcase
     end
   end
 
   // Strobe from the falling edge in the hold cycle
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) strobe_armed <= 1'b0;
+  always_ff @(negedge clk or negedge run_n) begin
+    if (!run_n) strobe_armed <= 1'b0;
     else strobe_armed <= hold;
   end
 

@@ -1,7 +1,7 @@
 // LAKRO calibration search for d_cosim
 
 module lakro_cal_cosim (
-    input  logic [2:0]  din,   // {cmp, rst_n, clk}
+    input  logic [8:0]  din,   // {code_ext[4:0], use_ext, cmp, rst_n, clk}
     output logic [17:0] dout   // {plate[6:0], done, code[4:0], cal_en, strobe, chop, rep_int, rep_rst}
 );
 
@@ -15,17 +15,19 @@ module lakro_cal_cosim (
   logic       done;
 
   lakro_cal search (
-      .clk    (din[0]),
-      .rst_n  (din[1]),
-      .cmp    (din[2]),
-      .rep_rst(rep_rst),
-      .rep_int(rep_int),
-      .chop   (chop),
-      .strobe (strobe),
-      .cal_en (cal_en),
-      .plate  (plate),
-      .code   (code),
-      .done   (done)
+      .clk     (din[0]),
+      .rst_n   (din[1]),
+      .cmp     (din[2]),
+      .use_ext (din[3]),
+      .code_ext(din[8:4]),
+      .rep_rst (rep_rst),
+      .rep_int (rep_int),
+      .chop    (chop),
+      .strobe  (strobe),
+      .cal_en  (cal_en),
+      .plate   (plate),
+      .code    (code),
+      .done    (done)
   );
 
   assign dout = {plate, done, code, cal_en, strobe, chop, rep_int, rep_rst};

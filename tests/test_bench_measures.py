@@ -208,6 +208,14 @@ def test_pass_results_and_code():
     assert cal.search_code([127, 127]) == 31
     assert cal.search_code([0, 0]) == 0
 
+    print("an odd sum rounds on the 1/8 grid, in either order")
+    assert cal.search_code([11, 0]) == 1
+    assert cal.search_code([0, 11]) == 1
+    assert cal.search_code([11, 1]) == 2
+    assert cal.search_code([52, 47]) == 12
+    assert cal.search_code([47, 52]) == 12
+    assert cal.search_code([53, 48]) == 13
+
 
 def test_pass_results_reject_a_garbled_search():
     import cal

@@ -11,7 +11,8 @@ module tb_lakro_cal;
   localparam real RHO_HIGH = 1.35;
   localparam int LAST_CYCLE = 70;
   localparam int DONE_LIMIT = 64;
-  localparam int FIRST_TRIAL_CYCLE = 17;
+  localparam int SYNC_CYCLES = 2;
+  localparam int FIRST_TRIAL_CYCLE = 19;
   localparam int TRIALS = 7;
   localparam int MESSAGE_LIMIT = 20;
   localparam logic [6:0] PLATE_VCM = 7'b0001000;
@@ -23,6 +24,8 @@ module tb_lakro_cal;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       cmp;
+  logic       use_ext = 1'b0;
+  logic [4:0] code_ext = '0;
   logic       rep_rst;
   logic       rep_int;
   logic       chop;
@@ -108,6 +111,11 @@ module tb_lakro_cal;
   int worst_done = 0;
   int messages = 0;
 
+  typedef struct {
+    real        needed;
+    logic [4:0] external;
+  } external_case_t;
+
   function automatic void report(input string text);
     if (messages < MESSAGE_LIMIT) $display("FAIL: %s", text);
     messages++;
@@ -123,7 +131,7 @@ module tb_lakro_cal;
 
   function automatic int final_code_of(input int first, input int second);
     int mean;
-    mean = (first + second + 5) / 8;
+    mean = (first + second + 4) / 8;
     return mean > 31 ? 31 : mean;
   endfunction
 
@@ -135,7 +143,9 @@ module tb_lakro_cal;
     logic [4:0] expected_code;
     logic [6:0] expected_plate;
     int errors = 0;
-    if (cycle < FIRST_TRIAL_CYCLE) begin
+    if (cycle <= SYNC_CYCLES) begin
+      errors += check_reset();
+    end else if (cycle < FIRST_TRIAL_CYCLE) begin
       if (!(cal_en && rep_rst && !rep_int && !chop && !done && code == 5'd12 && plate == PLATE_VCM)) errors++;
     end else if (cycle < FIRST_TRIAL_CYCLE + 6 * TRIALS) begin
       k = cycle - FIRST_TRIAL_CYCLE;
@@ -169,7 +179,14 @@ module tb_lakro_cal;
     return (code != 5'd12 || plate != PLATE_VCM || cal_en || rep_rst || rep_int || chop || strobe || done) ? 1 : 0;
   endfunction
 
-  // Run one calibration and check its sequence, its arithmetic and its timing
+  // Outputs once the search is over
+  function automatic int check_finished(input logic [4:0] expected_code);
+    return (!done || cal_en || rep_rst || rep_int || chop || strobe || plate != PLATE_VCM || code != expected_code)
+        ? 1 : 0;
+  endfunction
+
+  // Run one calibration and check its sequence, its arithmetic and its timing. With use_ext high the
+  // banks must follow the search and then take code_ext, and the found code is read once use_ext falls.
   task automatic calibrate(input real rho_in, input real steps_in, input real relative_in, output int final_code,
                            output int results[2], output int checks_failed);
     logic [4:0] decided;
@@ -182,7 +199,9 @@ module tb_lakro_cal;
     bit keep;
     int trial;
     int step;
+    bit external;
 
+    external = use_ext;
     rho = rho_in;
     needed = 40.0 / rho_in - 28.0;
     offset_steps = steps_in;
@@ -216,9 +235,9 @@ module tb_lakro_cal;
       #(HALF / 2.0);
       if (done && done_cycle == 0) begin
         done_cycle = cycle;
-        final_code = int'(code);
+        if (!external) final_code = int'(code);
       end
-      errors = check_cycle(cycle, decided, whole, fraction_first, expected_final);
+      errors = check_cycle(cycle, decided, whole, fraction_first, external ? int'(code_ext) : expected_final);
 
       // Strobe only in the second half of a hold cycle
       @(negedge clk);
@@ -252,6 +271,15 @@ module tb_lakro_cal;
       end
     end
 
+    // Drop use_ext and read the found code one edge later
+    if (external) begin
+      use_ext = 1'b0;
+      @(posedge clk);
+      #(HALF / 2.0);
+      final_code = int'(code);
+      if (check_finished(code) != 0) sequence_errors++;
+    end
+
     // Count each kind of check once
     if (sequence_errors != 0) checks_failed++;
     if (window_errors != 0 || strobe_errors != 0 || plate_errors != 0) begin
@@ -265,7 +293,7 @@ module tb_lakro_cal;
     end
     if (done_cycle > worst_done) worst_done = done_cycle;
     if (final_code != expected_final) begin
-      report($sformatf("rho %.4f: code %0d is not min((%0d + %0d + 5) / 8, 31)", rho_in, final_code, results[0],
+      report($sformatf("rho %.4f: code %0d is not min((%0d + %0d + 4) / 8, 31)", rho_in, final_code, results[0],
                        results[1]));
       checks_failed++;
     end
@@ -312,6 +340,9 @@ module tb_lakro_cal;
     static real relative_offsets[8] = '{0.25, -0.25, 0.5, -0.5, 0.75, -0.75, 1.0, -1.0};
     // Needed codes at the ends of the range, and where the bottom clip and the bias of the mean act
     static real edge_codes[7] = '{1.0, 1.1, 1.25, 2.0, 2.4922, 28.0, 29.0};
+    // External codes that no trial of their search applies
+    static external_case_t external_cases[3] = '{'{12.0, 5'd27}, '{3.2, 5'd30}, '{26.6, 5'd1}};
+    static logic [4:0] toggled_codes[5] = '{5'd0, 5'd31, 5'd7, 5'd19, 5'd20};
 
     // Abort a calibration by reset
     $display("reset during a calibration");
@@ -324,7 +355,7 @@ module tb_lakro_cal;
     @(posedge clk);
     #(PERIOD / 3.0);
     rst_n = 1'b1;
-    repeat (37) @(posedge clk);
+    repeat (39) @(posedge clk);
     #(PERIOD / 3.0);
     if (plate == PLATE_VCM) begin
       report("the plate was not stepped in the cycle chosen for the reset");
@@ -335,6 +366,108 @@ module tb_lakro_cal;
     if (check_reset() != 0) begin
       report("outputs did not take their reset values at once");
       failures++;
+    end
+
+    // Start afresh after the aborted search
+    $display("fresh calibration after the aborted one");
+    calibrate(1.0, 0.0, 0.0, final_code, results, checks_failed);
+    failures += checks_failed;
+    if (final_code != 12) begin
+      report($sformatf("code %0d after the aborted search, 12 expected", final_code));
+      failures++;
+    end
+
+    // Abort again in the second pass with use_ext high
+    $display("reset in the second pass with use_ext high");
+    use_ext = 1'b1;
+    code_ext = 5'd27;
+    rst_n = 1'b0;
+    @(posedge clk);
+    #(PERIOD / 3.0);
+    rst_n = 1'b1;
+    repeat (52) @(posedge clk);
+    #(PERIOD / 3.0);
+    if (!chop || done || code == code_ext) begin
+      report("not in the second pass of the search at the chosen reset");
+      failures++;
+    end
+    rst_n = 1'b0;
+    #(0.01);
+    if (check_reset() != 0) begin
+      report("outputs did not take their reset values at once with use_ext high");
+      failures++;
+    end
+    use_ext = 1'b0;
+
+    // Hold use_ext high from reset, with external codes off every trial of the search
+    $display("calibrations with use_ext held high from reset");
+    foreach (external_cases[index]) begin
+      int found_low;
+      rho_point = 40.0 / (28.0 + external_cases[index].needed);
+      calibrate(rho_point, 0.0, 0.0, found_low, results, checks_failed);
+      failures += checks_failed;
+      use_ext = 1'b1;
+      code_ext = external_cases[index].external;
+      calibrate(rho_point, 0.0, 0.0, final_code, results, checks_failed);
+      failures += checks_failed;
+      if (final_code != found_low) begin
+        report($sformatf("needed %.3f: code %0d with use_ext high from reset, %0d with it low",
+                         external_cases[index].needed, final_code, found_low));
+        failures++;
+      end
+      $display("  needed %.3f, code_ext %0d: code %0d once use_ext fell", external_cases[index].needed,
+               external_cases[index].external, final_code);
+    end
+
+    // Toggle use_ext after done, and move code_ext while it is high and while it is low
+    $display("use_ext toggled after done");
+    calibrate(1.0, 0.0, 0.0, final_code, results, checks_failed);
+    failures += checks_failed;
+    foreach (toggled_codes[index]) begin
+      code_ext = toggled_codes[index];
+      use_ext = 1'b1;
+      @(posedge clk);
+      #(HALF / 2.0);
+      if (check_finished(toggled_codes[index]) != 0) begin
+        report($sformatf("code %0d with use_ext high and code_ext %0d", code, toggled_codes[index]));
+        failures++;
+      end
+      code_ext = ~toggled_codes[index];
+      @(posedge clk);
+      #(HALF / 2.0);
+      if (check_finished(~toggled_codes[index]) != 0) begin
+        report($sformatf("code %0d after code_ext moved to %0d", code, 5'(~toggled_codes[index])));
+        failures++;
+      end
+      use_ext = 1'b0;
+      @(posedge clk);
+      #(HALF / 2.0);
+      if (check_finished(final_code[4:0]) != 0) begin
+        report($sformatf("code %0d after use_ext fell, found code %0d", code, final_code));
+        failures++;
+      end
+      code_ext = toggled_codes[index] ^ 5'b10101;
+      @(posedge clk);
+      #(HALF / 2.0);
+      if (check_finished(final_code[4:0]) != 0) begin
+        report($sformatf("code %0d moved with code_ext while use_ext was low", code));
+        failures++;
+      end
+    end
+
+    // Calibrate again after done with another RC
+    $display("second calibration after done with another RC");
+    begin
+      int first_code;
+      calibrate(1.0, 0.0, 0.0, first_code, results, checks_failed);
+      failures += checks_failed;
+      calibrate(40.0 / (28.0 + 19.0), 0.0, 0.0, final_code, results, checks_failed);
+      failures += checks_failed;
+      if (first_code != 12 || final_code != 19) begin
+        report($sformatf("codes %0d and %0d from two calibrations, 12 and 19 expected", first_code, final_code));
+        failures++;
+      end
+      $display("  codes %0d and then %0d", first_code, final_code);
     end
 
     // Sweep RC without offset

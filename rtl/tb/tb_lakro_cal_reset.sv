@@ -10,6 +10,8 @@ module tb_lakro_cal_reset;
   logic       clk;
   logic       rst_n;
   logic       cmp;
+  logic       use_ext;
+  logic [4:0] code_ext;
   logic       rep_rst;
   logic       rep_int;
   logic       chop;
@@ -25,6 +27,8 @@ module tb_lakro_cal_reset;
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
+      .use_ext(use_ext),
+      .code_ext(code_ext),
       .rep_rst(rep_rst),
       .rep_int(rep_int),
       .chop(chop),
@@ -51,6 +55,8 @@ module tb_lakro_cal_reset;
     unknown = '0;
     clk = 1'b0;
     cmp = 1'b0;
+    use_ext = 1'b1;
+    code_ext = 5'b10110;
 
     // Assert reset with no clock edge
     $display("asserting reset before the first clock edge");
@@ -59,7 +65,7 @@ module tb_lakro_cal_reset;
     sample("in reset before any clock edge");
 
     // Clock through reset, release, and calibrate with a toggling comparator
-    $display("releasing reset and running %0d cycles", CYCLES);
+    $display("releasing reset and running %0d cycles, use_ext high and toggled after done", CYCLES);
     repeat (3) begin
       clk = 1'b1;
       #(HALF) clk = 1'b0;
@@ -72,6 +78,12 @@ module tb_lakro_cal_reset;
       #(HALF - 1) sample($sformatf("in the first half of cycle %0d", cycle));
       #1 clk = 1'b0;
       cmp = ~cmp;
+
+      // Toggle the external code after done
+      if (cycle % 5 == 0 && cycle > 60) begin
+        use_ext = ~use_ext;
+        code_ext = ~code_ext;
+      end
       #(HALF - 1) sample($sformatf("in the second half of cycle %0d", cycle));
       #1;
     end

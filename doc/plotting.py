@@ -1,0 +1,40 @@
+"""Pieces shared by the datasheet plots"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from fixture import drawn_core_ff  # noqa: E402
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def checked(path, bench):
+    """The path, once it is shown to exist."""
+    print(f"reading {path}", flush=True)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing (run the {bench} bench first)")
+    return path
+
+
+def netlist_kind(folder, bench):
+    """Which integrator core a run simulated, from the cells it was given."""
+    return "extracted core" if drawn_core_ff(checked(folder / "cells.spice", bench)) > 0 else "schematic core"
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    print(f"wrote {path}")
+
+
+def guarded(main, *errors):
+    """Run a plot, turning an expected error into a plain message and exit status 1."""
+    try:
+        main()
+    except (PlotError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

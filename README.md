@@ -116,7 +116,7 @@ During reset the code is 12, the nominal, so an uncalibrated channel sits near i
 
 ![Layout of the integrator core](doc/intcore_layout.png)
 
-`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot, on the extracted core in the run of f44a565. The plot is drawn by `doc/plot_layout.py` (`make layout-plot`).
+`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot, on the extracted core in the run of f44a565. The plot is drawn by `doc/plot_gds.py` (`make layout-plot`).
 
 ## Layout of the repository
 

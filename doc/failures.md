@@ -78,3 +78,15 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 - **Plate step read from the virtual ground's settling.** The first plate-step measurement took the replica's jump from the moment plate B began to move and read 384% at tt, because the replica still grows by about 3.5% after the integrating edge as its OTA settles. The bench now fits that growth against the code over each pass's whole-code trials and takes it out before comparing the jump.
 - **Less-than in the control language.** `let early = a < b ? a : b` in the drivers deck read `<` as a redirection and left the vector undefined. The deck uses `lt`.
 - **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
+
+## Model, logic modes and flow
+
+- **Bank read 0.5 pF high.** The model bench first drove one output of the extracted core and read the current in the opposite virtual ground's source: 5.73 pF at code 12, and model corners 12%, 8% and 5.5% low at codes 0, 12 and 31 (tt). Driving one output moves the common mode, the CMFB and, with the drains joined, the Miller capacitors move the first stage, and the input pair's gate-drain current adds to the bank's. The outputs are now driven in antiphase with the output-stage drains held apart: 5.235 pF, the same as with the first-stage nodes held, and the model within 1.0% of the transistors.
+- **Unity frequency from the 0 dB crossing.** The open-loop gain of the core crosses 0 dB near 593 MHz, because the pair's and the Miller capacitors' feedforward hold it near 1 above about 300 MHz. The model takes the unity frequency of the one-pole response that matches the open-loop gain at 2 MHz (204 MHz at tt).
+- **Two-tone floor of the model.** With ngspice's steps chosen by truncation error, a model with no nonlinearity gave a product 110 dB below the tones, as large as the real one, because the steps follow the tones' envelope. The model's two-tone deck holds its steps fixed at the largest one (`trtol=1e7`), for a floor of -253 dBV.
+- **Open-loop sweep of 8000 points.** It took 7.5 minutes. The deck now sweeps coarsely and then finely about the null found, in about 10 s.
+- **Release of rst_n.** With rst_n's release asynchronous to the clock, a release near a rising edge could reach the state register and cal_en's register on different edges and leave cal_en low for the whole search. The flow also found 0.17 ns of recovery slack at the falling-edge strobe register with rst_n budgeted at half a period. The release now passes a two-flop synchroniser, so done rises on the 61st edge instead of the 59th.
+- **Smoke deck after the synchroniser.** The d_cosim smoke deck read the decisions at fixed edges from the release and gave passes of 31 and 80. Its edges moved by two.
+- **Reset test with floating inputs.** The first Icarus reset test after the external-code mode left use_ext and code_ext undriven and counted code[4:0] unknown after done (5 outputs). The test drives both from time 0 and toggles them after done.
+- **Rounding at a clipped pass.** With code = (S + 5) >> 3, a chopped pass that reads below code 0 stops at result 0, and needed code 1.10 with a +3 sigma latch offset gave code 2 (0.90 step, design review F1). Dropping the eighth that corrects each pass's truncation gives code 1 there and 0.62 step at worst over the logic bench, and the same code as before wherever the two passes agree.
+- **Bench against a rebuilt library.** A drift run stopped with "done never rose" because `make cosim` replaced the d_cosim library with one of another port count while its deck was starting. Rebuild the library only when no channel bench is running.
