@@ -134,6 +134,12 @@ let shift_values[3] = abs(trips[5] - trips[4]) * 1000
 let trip_shift_mv = vecmax(shift_values)
 print trip_offset_mv trip_offset_chop_mv trip_shift_mv
 
+* Half the difference of the two chop states: each state decides on its own pair of sums, so their
+* ratio errors stay after the two passes are averaged, and the latch's offset does not
+let sums_residual_mv = (trip_offset_mv - trip_offset_chop_mv) / 2
+let sums_residual_pct = sums_residual_mv / (spacings[1] * 10)
+print sums_residual_mv sums_residual_pct
+
 * Decision time with 1 mV above the trip, dec low from the first strobe
 let over = trips[1] + drops[1] + 0.001
 let first = trips[1] + drops[1] - 0.02

@@ -13,26 +13,28 @@ LAKRO is the channel-select filter of one baseband channel of a direct-conversio
                   +-- thh, thl --[CHOP]--[R_rep, STEERING]--[REPLICA INT]--+
                   +-- plate taps ------------[PLATE MUX]--------^          |
                   +-- thh, thl --[CHOP]--------------------------[SUMS]--[STRONGARM]-- dec
- clk, rst_n --> [SEARCH LOGIC] -- code[4:0] --> [DRIVERS] --> every bank
+ clk, rst_n, use_ext, code_ext[4:0] --> [SEARCH LOGIC] -- code[4:0] --> [DRIVERS] --> every bank
                                -- rep_rst rep_int chop strobe cal_en plate[6:0] --> [DRIVERS] --> replica, comparator
  [BIAS: beta multiplier with start-up] --> every OTA
 ```
 
-Every circuit is hand-written SPICE under `circuit/`, one block a file, sized from gm/ID tables by the scripts in `sizing/`. The integrator core (`lakro_intcore`: the OTA, its common-mode feedback and both capacitor banks with their switches) is drawn in `layout/lakro_intcore.py` and simulated in every channel bench from its extraction. The search logic is `rtl/lakro_cal.sv`.
+Every circuit is hand-written SPICE under `circuit/`, one block a file, sized from gm/ID tables by the scripts in `sizing/`. The integrator core (`lakro_intcore`: the OTA, its common-mode feedback and both capacitor banks with their switches) is drawn in `layout/lakro_intcore.py` and simulated in every channel bench from its extraction. The search logic is `rtl/lakro_cal.sv`, and the channel's Verilog-A model is in `model/`.
+
+If you are placing LAKRO in a receiver, start with the datasheet, `doc/datasheet.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision f44a565 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The driver rows come from the drivers deck alone on their schematic, the core bench row from the extracted core alone, and the logic figures from the RTL in Verilator.
+Every figure below comes from the `.ci/run` of revision a0c5c9c from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | -3 dB corner after calibration | 1.987 MHz | 1.998 MHz | 1.972 MHz | 1.90 to 2.10 MHz |
-| Corner over 8 mismatch samples | 1.983 to 1.990 MHz | 1.993 to 2.002 MHz | 1.968 to 1.975 MHz | 1.90 to 2.10 MHz |
+| Corner over 8 mismatch samples | 1.983 to 1.990 MHz | 1.995 to 2.057 MHz | 1.968 to 1.975 MHz | 1.90 to 2.10 MHz |
 | Corner with every resistor scaled by 0.8 and 1.2 | 1.991 and 2.012 MHz |  |  | 1.90 to 2.10 MHz |
 | Corner with vref from 1 kohm | 1.987 MHz, code 12 |  |  | same code as at 100 ohm |
 | Code found (both passes' results) | 12 (47, 47) | 4 (14, 14) | 24 (95, 95) |  |
-| Trip minus ideal code | +0.24 step | -0.27 step | +0.64 step |  |
-| Cycles from reset release to done | 59 | 59 | 59 | 64 max |
+| Trip minus ideal code | +0.22 step | -0.27 step | +0.63 step |  |
+| Cycles from reset release to done | 61 | 61 | 61 | 64 max |
 | Attenuation at 10 MHz | 71.3 dB | 71.6 dB | 71.3 dB | 55 dB min |
 | HD3, 500 kHz, 1 Vppd out | -82.3 dBc | -87.3 dBc | -71.0 dBc | -50 dBc max |
 | Input noise, 1 kHz to 2 MHz, .noise | 73.8 uVrms |  |  | 120 uVrms max |
@@ -43,8 +45,8 @@ Every figure below comes from the `.ci/run` of revision f44a565 from a fresh clo
 | Bias settling after a supply ramp | 0.31 us | 0.68 us | 0.11 us | 20 us max |
 | Outputs latched after starting at VDD | 0 | 0 | 0 | 0 |
 | Replica OTA settling after cal_en | 4.5 cycles | 4.5 cycles | 5.1 cycles | 16 cycles max |
-| Replica drift, strobe to registering edge | 0.003 mV | 0.002 mV | 0.016 mV | 0.1 mV max |
-| Plate step error, fractional trials (worst of the samples too) | 14.2% | 11.1% | 11.3% | 20% max |
+| Replica drift, strobe to registering edge | 0.003 mV | 0.002 mV | 0.015 mV | 0.1 mV max |
+| Plate step error, fractional trials (worst of the samples too) | 17.6% | 12.2% | 10.4% | 20% max |
 | Replica's lowest output at the strobes | 0.23 V | 0.24 V | 0.20 V |  |
 | Replica output NMOS Vds - Vdsat at the fractional trials | 129 mV | 169 mV | 79 mV |  |
 | Phase line edge (slowest) | 80 ps | 112 ps | 69 ps | 150 ps max |
@@ -54,23 +56,39 @@ Every figure below comes from the `.ci/run` of revision f44a565 from a fresh clo
 | Plate select after the steering pair | 147 ps | 230 ps | 107 ps | 50 ps min |
 | Drawn core alone in integrator 4's place, least loop margin (`signoff/intcore.toml`) | 59.2 deg | 63.9 deg | 51.6 deg | 50 deg min |
 | Passband gain | +4.6 dB | +4.6 dB | +4.5 dB |  |
+| Model corner against the transistors, largest difference | 1.02% | 0.97% | 0.98% | 3% max |
+| Tuning range about code 12, smaller side (extracted bank) | 30.3% | 30.3% | 30.4% | 25% min |
+| Out-of-band IIP3 on the model (stretch) | 56.4 dBV | 49.8 dBV | 58.8 dBV | 25 dBV min |
+| Corner drift with the code from 27 C held at -40 and 85 C (stretch) | 2.94% (2.036 and 1.929 MHz) |  |  | 4% max |
 | Extracted capacitance on integrator 1's virtual ground | 234.7 fF | 234.7 fF | 234.7 fF | above 1 fF (drawn core in use) |
 
-A second `.ci/run`, on revision 0607716, which changed only documents, gave the same codes and corners at every corner and sample and the same figures from the stability, start-up, HD3 and driver benches. The calibration transients were not repeated exactly: a pass result moved by one in some mismatch samples, the trip code by up to 0.03 step, the replica's output margin by up to 4 mV and the plate step error by up to 8 percentage points (worst 16.0% in that run), so that last figure has less margin to its 20% row than the table shows. The cause of the difference was not traced.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`, on the pending list with its analysis), and a worst |code - needed| of 0.62 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max).
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`), and a worst |code - needed| of 0.90 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max). Both misses are on the pending list with their analysis.
-
-The aim of every corner and every mismatch sample within 3% of 2.0 MHz is reached in these runs: the calibrated corner spans 1.968 to 2.002 MHz (-1.6 to +0.1%). The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.64 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
+The aim of every corner and every mismatch sample within 3% of 2.0 MHz is reached in these runs: the calibrated corner spans 1.968 to 2.057 MHz (-1.6 to +2.9%). The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.63 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The +2.9% is slow_cold's fourth mismatch sample, which needed code 3.89: its passes read 3.75 and 3.00, and their mean of 3.375 rounds to code 3 with the half-step rounding of this revision, where the rounding of 5/8 in the run of f44a565 gave code 4. The plate step error reached 17.6% in one tt sample, against 14.2% and 16.0% in the two runs before, so that row has less margin than its other figures. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
 
 ![Calibrated response at the three corners](doc/response.png)
 
-The plot is drawn by `doc/plot_response.py` from the cal runs of the same CI run.
+The plot is drawn by `doc/plot_response.py` from the cal runs of the same CI run. The datasheet gives the same run's figures as min, typical and max, with the corner against code from the model and the HD3 spectrum.
 
-Items that are not met or not built yet are listed in `signoff/pending`, which CI prints. The model, its code span and IIP3, the external-code mode, the OpenROAD flow of the logic and the drift row are not built yet. `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground (234.7 fF), which the schematic does not have.
+Items that are not met are listed in `signoff/pending`, which CI prints. Of the specification's rows only `logic_offset` is open (analysis and three attempts in `doc/design_review.rst`, F2). `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction, and the model's figures too. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground (234.7 fF), which the schematic does not have.
+
+## Model
+
+`model/lakro_ota.va` is the OTA as a macromodel for OpenVAF (`make model`): DC gain, a dominant pole from the unity frequency, a tanh output limit at the measured swing and the input pair's third-order coefficient, with `ddt` as its only memory. `model/lakro_channel.spice` is the channel as the netlist of the filter synthesis, whose resistor ratios are written in it and never read from the leapfrog's netlist. The `model` bench simulates the blocks at its corner (the extracted core's open-loop transfer and .ac, its first stage alone with its outputs held, its bank at every code, the pole bank and the resistor unit), writes the parameters, and runs the model's 32-code sweep and two-tone test and the transistor channel at codes 0, 12, 31 and the code nearest 2.0 MHz. A planted fault that leaves out a 16-unit segment of one leapfrog resistor moves the transistor corner and not the model's, and fails `model_agreement`.
+
+`make iip3` checks the model's IIP3 against a transistor two-tone at tt with the same tones (10 and 20.2 MHz, 0.5 V peak each), amplitude and code, and is not part of CI. At revision a0c5c9c it gave 56.4 dBV on the model and 53.5 dBV on the transistors (extracted cores), 2.9 dB apart, in 9.6 minutes of wall time from a fresh clone. The input pair's third-order coefficient is -10.0 V^-2 at tt.
+
+## Search logic
+
+The search logic registers its release from reset through two flops, so done rises on the 61st rising edge after the release. During a search the banks follow the search whatever use_ext says. Once done is high, use_ext high puts code_ext on every bank, and use_ext low puts back the code found, one clock edge after either changes. A later reset starts a new calibration. The logic bench runs these sequences (use_ext held high from reset, toggled after done, a reset in mid-search and a second calibration), and two planted faults in the logic fail it.
+
+![Routed search logic](doc/logic_routed.png)
+
+`flow/run.sh` runs the kit's stock OpenROAD flow on sky130_fd_sc_hd with a 38.46 ns clock, the slow and fast corners and a 5% derate, into `build/flow`. In the CI run the routed logic has 0 violations, 3.65 ns of setup slack and 0.094 ns of hold slack. The picture is drawn by `doc/plot_gds.py` (`make logic-plot`).
 
 ## Getting started
 
-You need the machine's `signoff` command, ngspice, Magic, KLayout, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and only its last line `SIGNOFF PASS` means signed off. While items stay on the pending list the verdict of `signoff/lakro.toml` is `SIGNOFF OPEN`.
+You need the machine's `signoff` command, ngspice, OpenVAF, Magic, KLayout, Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. `signoff` is the project's sign-off tool, and only its last line `SIGNOFF PASS` means signed off. While items stay on the pending list the verdict of `signoff/lakro.toml` is `SIGNOFF OPEN`.
 
 Run the whole-channel calibration at the typical corner (this also sets up the Python packages, builds the logic and draws and extracts the core):
 
@@ -86,7 +104,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. The last `.ci/run` (0607716) took 68 minutes of wall time on 8 cores, and the one before it (f44a565) 75 minutes. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (a0c5c9c) took 73 minutes of wall time on 8 cores. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Ports
 
@@ -99,24 +117,26 @@ make test
 | vcm | out | 5/12 of vref (0.50 V), high impedance, for the driving stage |
 | clk | in | 26 MHz reference clock (to the search logic) |
 | rst_n | in | active low, its release starts a calibration |
+| use_ext | in | after done, high puts code_ext on every bank, low the code found |
+| code_ext[4:0] | in | external code, used only after done |
 | done | out | high once the code is found and latched |
-| code[4:0] | out | the code in use |
+| code[4:0] | out | the code on the banks |
 
-`lakro_top` carries the analog ports and the logic lines between the channel and `lakro_cal`: `l_rst`, `l_int`, `l_chop`, `l_strobe`, `l_calen`, `l_c0` to `l_c4` and `l_plate0` to `l_plate6` in, and `dec` out.
+`lakro_top` carries the analog ports, and `lakro_cal` clk, rst_n, use_ext, code_ext, done and code. The logic lines join them: `l_rst`, `l_int`, `l_chop`, `l_strobe`, `l_calen`, `l_c0` to `l_c4` and `l_plate0` to `l_plate6` in, and `dec` out.
 
 ## Calibration
 
-Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold in the run of f44a565). cal_en then rises, and the logic waits 16 cycles for the replica OTA, which settles in 4.5 to 5.1 cycles in that run (extracted cores). Each pass has 7 trials of 3 cycles. In each trial the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A trial is kept while the replica ends above the threshold, which means that the capacitance is still too small.
+Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold). Two edges later cal_en rises, and the logic waits 16 cycles for the replica OTA, which settles in 4.5 to 5.1 cycles. Each pass has 7 trials of 3 cycles. In each trial the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A trial is kept while the replica ends above the threshold, which means that the capacitance is still too small.
 
-The first 5 trials find the integer code n, MSB first. The last two are fractional trials of code n + 1: one extra bank unit on each side of the replica has its top plate on the virtual ground, and its plate B steps from VCM to a ladder tap once R_rep is steered away at the end of the integration. The injected charge moves the replica's output by half a step, then by a quarter or three quarters of a step, of whatever code is tried, because the unit is one of the 28 + n + 1 units that the charge spreads over. Each pass so gives a 7-bit result 4n + f. The second pass swaps the replica input, the thresholds and the sides of the plate step, so offsets enter the two passes with opposite signs. The code is min((S + 5) >> 3, 31), with S the sum of both results, and done rises on the 59th rising edge after the release. After done cal_en falls, the replica OTA is switched off, and the banks hold the code until the next reset.
+The first 5 trials find the integer code n, MSB first. The last two are fractional trials of code n + 1: one extra bank unit on each side of the replica has its top plate on the virtual ground, and its plate B steps from VCM to a ladder tap once R_rep is steered away at the end of the integration. The injected charge moves the replica's output by half a step, then by a quarter or three quarters of a step, of whatever code is tried, because the unit is one of the 28 + n + 1 units that the charge spreads over. Each pass so gives a 7-bit result 4n + f. The second pass swaps the replica input, the thresholds and the sides of the plate step, so offsets enter the two passes with opposite signs. The code is min((S + 4) >> 3, 31), with S the sum of both results, and done rises on the 61st rising edge after the release. After done cal_en falls, the replica OTA is switched off, and the banks hold the code until the next reset.
 
-During reset the code is 12, the nominal, so an uncalibrated channel sits near its typical corner. An external-code mode is not built yet. When it is, the banks must follow the search until done and take the external code only after done, because an external code on the replica's bank during the search makes every trial keep its bit.
+During reset the code is 12, the nominal, so an uncalibrated channel sits near its typical corner. The external code reaches the banks only after done, because an external code on the replica's bank during the search would make every trial keep its bit.
 
 ## Drawn integrator core
 
 ![Layout of the integrator core](doc/intcore_layout.png)
 
-`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot, on the extracted core in the run of f44a565. The plot is drawn by `doc/plot_gds.py` (`make layout-plot`).
+`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot. The plot is drawn by `doc/plot_gds.py` (`make layout-plot`).
 
 ## Layout of the repository
 
@@ -126,7 +146,9 @@ During reset the code is 12, the nominal, so an uncalibrated channel sits near i
 | `layout/` | the core's layout script and its merged extraction |
 | `sizing/` | gm/ID tables (`make gmid`), the leapfrog synthesis and predistortion, the bank's code table, and each block's sizing |
 | `rtl/` | search logic, its cosimulation wrapper and testbenches |
+| `model/` | the Verilog-A OTA and the channel model |
+| `flow/` | the OpenROAD flow script of the search logic, its configuration and constraints |
 | `benches/` | ngspice decks and the commands that build them, the measurement code, and the crossed-corner configuration |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossed corners, plots and the scripts that draw them |
+| `doc/` | datasheet, design review, design failures, crossed corners, plots and the scripts that draw them |

@@ -63,7 +63,7 @@ The first two tables come from `make crossed` on revision 015fe1e, and the calib
 | ss_rc_low | 27 | 107, 107 | 1.988 MHz | +0.26 step | 0.001 mV | 70.9 dB | 59.5 uVrms | 5.70 mW |
 | Limit | | | 1.90 to 2.10 MHz | | 0.1 mV max | 55 dB min | 120 uVrms max (tt) | 9.5 mW max (tt) |
 
-Every block works at every crossing, and every row holds. The noise and power rows are judged at tt alone, and the crossings are shown for reference. The done flag rose on cycle 59 everywhere.
+Every block works at every crossing, and every row holds. The noise and power rows are judged at tt alone, and the crossings are shown for reference. The done flag rose on cycle 59 everywhere, before the release synchroniser moved it to cycle 61.
 
 ## What failed on the way
 
