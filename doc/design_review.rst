@@ -42,7 +42,7 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - Two passes, the second with the replica input, the thresholds and the plate steps swapped, and the mean of their results.
      - ``corner_mismatch``, 8 samples at each corner, cal prints both passes' results.
-     - Met: every sample lands between 1.968 and 2.057 MHz (revision a0c5c9c).
+     - Met: every sample lands between 1.968 and 2.002 MHz (revision 7262835), and up to 2.057 MHz in the run of a0c5c9c (F1).
    * - D6
      - A strobe on the edge that starts the next reset loses half a code step within 50 ps.
      - major
@@ -90,13 +90,13 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - The trip sits at the target, and code = min((S + 4) >> 3, 31) with S the sum of both passes' results 4n + f (first built with S + 5, see F1). R_rep was then set on the drawn core to balance the trip error of slow_cold and fast_hot (7 units).
      - Logic bench over RC 0.72 to 1.35 with the measured 3 sigma offsets of both signs, cal at every corner.
-     - Met at the corners: trip minus ideal code +0.22 (tt), -0.27 (slow_cold) and +0.63 (fast_hot) step, codes 12, 4 and 24 (revision a0c5c9c). The bench's worst case is in F1.
+     - Met at the corners: trip minus ideal code +0.20 (tt), -0.27 (slow_cold) and +0.65 (fast_hot) step, codes 12, 4 and 24 (revision 7262835). The bench's worst case is in F1.
    * - R5
      - A fractional shift taken at code 12 is 0.71 of its size at code 0 and 1.47 at code 31, and at code 28 fraction 00 never occurs.
      - minor
      - The shift is made by charge: one bank unit on each side of the replica has its plate B stepped between ladder taps, and its charge spreads over the 28 + n + 1 units of the trial code, so the shift follows the code exactly. At code 31 the trials test code 31 with the threshold raised by the complement.
      - Logic bench with needed codes 1, 2, 28 and 29, and cal's ``plate_shift`` row on the circuit's plate step.
-     - Met: worst 0.50 step with no offset over the bench, and the plate step within 17.6% of its size at every corner and sample (revision a0c5c9c).
+     - Met: worst 0.50 step with no offset over the bench, and the plate step within 16.9% of its size at every corner and sample (revision 7262835, 17.6% at a0c5c9c).
    * - R6
      - The extracted core has no port inside either loop, and the tail's Vds - Vdsat names a schematic device.
      - major
@@ -114,7 +114,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - ``layout/extract_merged.py`` merges parallel fingers of Magic's extraction (429 devices become 52) and keeps every capacitance.
      - CI's wall time, recorded in the README. Extracted cal and hd3 at slow_cold timed alone first (5.5 and 5.8 min).
-     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision a0c5c9c took 73 minutes on 8 cores with the model, drift and flow benches and four planted faults (68 and 75 minutes for the two revisions before, 51 minutes at fea4e7d), over the 30-minute aim and inside the 120-minute limit.
+     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision 7262835 took 68 minutes on 8 cores with the model, drift and flow benches and four planted faults (73, 68 and 75 minutes for the three runs before, 51 minutes at fea4e7d), over the 30-minute aim and inside the 120-minute limit.
    * - R9
      - The channel benches include ``lakro_intcore.spice`` beside the extracted netlist, ngspice keeps the first definition, and a change of order would simulate the schematic under a figure that claims the layout.
      - minor
@@ -132,7 +132,7 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - The rounding of the sum is half a step, with nothing added for each pass's truncation, so code = min((S + 4) >> 3, 31). A pass stopped at result 0 reads the mean high, and so does the offset's bias b, which the dropped eighth offsets. When the passes agree S is even and the code is the same as with S + 5. A negative fraction would need more trials than the 64-cycle limit leaves.
      - Logic bench with needed codes 1.0, 1.10 and 1.25 (row ``logic_worst_step``).
-     - Met: code 1 at needed 1.10, and the bench's worst case is 0.62 step (0.90 with S + 5). On the transistors one slow_cold mismatch sample moved from code 4 to 3 (2.057 MHz, +2.9%), because its sum is 3 modulo 8 and the replica reads low there.
+     - Met: code 1 at needed 1.10, and the bench's worst case is 0.62 step (0.90 with S + 5). On the transistors one slow_cold mismatch sample took code 3 (2.057 MHz, +2.9%) in the run of a0c5c9c, because its sum was 3 modulo 8 and the replica reads low there, and code 4 in the run of 7262835.
    * - F2
      - The mean of the two passes sits e^2 (28 + N) / (1 - e^2) above the needed code, because each pass quantizes before the mean. At needed 2.4922 with a half-step offset the code is 3, 0.508 step off, so the half-step bound of ``logic_offset`` fails near every half code.
      - minor
@@ -144,7 +144,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - The corner rows rest on simulation over the corners, the mismatch samples and the crossings, with the margin measured there.
      - ``corner``, ``corner_mismatch`` and the crossed-corner calibration.
-     - Met in simulation: from 1.968 to 2.057 MHz over the corners and samples (-1.6% to +2.9%, revision a0c5c9c), and 1.981 to 2.021 MHz over the crossings (revision a873ed8).
+     - Met in simulation: from 1.968 to 2.002 MHz over the corners and samples (-1.6% to +0.1%, revision 7262835; up to +2.9% at a0c5c9c), and 1.981 to 2.021 MHz over the crossings (revision a873ed8).
    * - F4
      - Pass 1 decides on one pair of resistive sums and pass 2 on the other, so their ratio errors are not cancelled by the chop: about 0.20% of RC at 3 sigma, with no budget line.
      - minor
@@ -162,7 +162,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - cal checks that each fractional trial tries code n + 1 (31 at the top) and measures the replica's jump at each plate step against (k - 3)/4 of the threshold over 28 + code.
      - Row ``plate_shift``, with a planted fault that swaps two taps of one plate mux.
-     - Met: at most 17.6% at every corner and sample in the run of revision a0c5c9c (14.2% and 16.0% in the runs of f44a565 and 0607716), and the planted fault is caught at 100 to 104%.
+     - Met: at most 16.9% at every corner and sample in the run of revision 7262835 (17.6%, 14.2% and 16.0% in the runs of a0c5c9c, f44a565 and 0607716), and the planted fault is caught at 100 to 104%.
 
 The resistor noise of the planned impedance level was about 90 uVrms, not 80. Integrator 1 now peaks at 0.56 of the output, which lifts the passband gain to +4.6 dB and brings the whole channel to 73.8 uVrms at tt.
 

@@ -24,16 +24,16 @@ If you are placing LAKRO in a receiver, start with the datasheet, `doc/datasheet
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision a0c5c9c from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
+Every figure below comes from the `.ci/run` of revision 7262835 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | -3 dB corner after calibration | 1.987 MHz | 1.998 MHz | 1.972 MHz | 1.90 to 2.10 MHz |
-| Corner over 8 mismatch samples | 1.983 to 1.990 MHz | 1.995 to 2.057 MHz | 1.968 to 1.975 MHz | 1.90 to 2.10 MHz |
+| Corner over 8 mismatch samples | 1.983 to 1.990 MHz | 1.993 to 2.002 MHz | 1.968 to 1.975 MHz | 1.90 to 2.10 MHz |
 | Corner with every resistor scaled by 0.8 and 1.2 | 1.991 and 2.012 MHz |  |  | 1.90 to 2.10 MHz |
 | Corner with vref from 1 kohm | 1.987 MHz, code 12 |  |  | same code as at 100 ohm |
 | Code found (both passes' results) | 12 (47, 47) | 4 (14, 14) | 24 (95, 95) |  |
-| Trip minus ideal code | +0.22 step | -0.27 step | +0.63 step |  |
+| Trip minus ideal code | +0.20 step | -0.27 step | +0.65 step |  |
 | Cycles from reset release to done | 61 | 61 | 61 | 64 max |
 | Attenuation at 10 MHz | 71.3 dB | 71.6 dB | 71.3 dB | 55 dB min |
 | HD3, 500 kHz, 1 Vppd out | -82.3 dBc | -87.3 dBc | -71.0 dBc | -50 dBc max |
@@ -45,8 +45,8 @@ Every figure below comes from the `.ci/run` of revision a0c5c9c from a fresh clo
 | Bias settling after a supply ramp | 0.31 us | 0.68 us | 0.11 us | 20 us max |
 | Outputs latched after starting at VDD | 0 | 0 | 0 | 0 |
 | Replica OTA settling after cal_en | 4.5 cycles | 4.5 cycles | 5.1 cycles | 16 cycles max |
-| Replica drift, strobe to registering edge | 0.003 mV | 0.002 mV | 0.015 mV | 0.1 mV max |
-| Plate step error, fractional trials (worst of the samples too) | 17.6% | 12.2% | 10.4% | 20% max |
+| Replica drift, strobe to registering edge | 0.003 mV | 0.002 mV | 0.016 mV | 0.1 mV max |
+| Plate step error, fractional trials (worst of the samples too) | 10.4% | 10.2% | 16.9% | 20% max |
 | Replica's lowest output at the strobes | 0.23 V | 0.24 V | 0.20 V |  |
 | Replica output NMOS Vds - Vdsat at the fractional trials | 129 mV | 169 mV | 79 mV |  |
 | Phase line edge (slowest) | 80 ps | 112 ps | 69 ps | 150 ps max |
@@ -64,7 +64,7 @@ Every figure below comes from the `.ci/run` of revision a0c5c9c from a fresh clo
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`, on the pending list with its analysis), and a worst |code - needed| of 0.62 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max).
 
-The aim of every corner and every mismatch sample within 3% of 2.0 MHz is reached in these runs: the calibrated corner spans 1.968 to 2.057 MHz (-1.6 to +2.9%). The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.63 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The +2.9% is slow_cold's fourth mismatch sample, which needed code 3.89: its passes read 3.75 and 3.00, and their mean of 3.375 rounds to code 3 with the half-step rounding of this revision, where the rounding of 5/8 in the run of f44a565 gave code 4. The plate step error reached 17.6% in one tt sample, against 14.2% and 16.0% in the two runs before, so that row has less margin than its other figures. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
+The aim of every corner and every mismatch sample within 3% of 2.0 MHz is reached in these runs: the calibrated corner spans 1.968 to 2.002 MHz (-1.6 to +0.1%). The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.65 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The fourth mismatch sample at slow_cold, which needs code 3.89, sits at such a boundary: its passes read 3.75 and 3.25 in this run (code 4), but 3.75 and 3.00 in the run of a0c5c9c, which gave code 3 and 2.057 MHz (+2.9%) with the half-step rounding of the sum, because the calibration transient does not repeat bit for bit between runs. The plate step error reached 16.9% in this run and 17.6% in the run of a0c5c9c, so that row has less margin than the others. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
 
 ![Calibrated response at the three corners](doc/response.png)
 
@@ -76,7 +76,7 @@ Items that are not met are listed in `signoff/pending`, which CI prints. Of the 
 
 `model/lakro_ota.va` is the OTA as a macromodel for OpenVAF (`make model`): DC gain, a dominant pole from the unity frequency, a tanh output limit at the measured swing and the input pair's third-order coefficient, with `ddt` as its only memory. `model/lakro_channel.spice` is the channel as the netlist of the filter synthesis, whose resistor ratios are written in it and never read from the leapfrog's netlist. The `model` bench simulates the blocks at its corner (the extracted core's open-loop transfer and .ac, its first stage alone with its outputs held, its bank at every code, the pole bank and the resistor unit), writes the parameters, and runs the model's 32-code sweep and two-tone test and the transistor channel at codes 0, 12, 31 and the code nearest 2.0 MHz. A planted fault that leaves out a 16-unit segment of one leapfrog resistor moves the transistor corner and not the model's, and fails `model_agreement`.
 
-`make iip3` checks the model's IIP3 against a transistor two-tone at tt with the same tones (10 and 20.2 MHz, 0.5 V peak each), amplitude and code, and is not part of CI. At revision a0c5c9c it gave 56.4 dBV on the model and 53.5 dBV on the transistors (extracted cores), 2.9 dB apart, in 9.6 minutes of wall time from a fresh clone. The input pair's third-order coefficient is -10.0 V^-2 at tt.
+`make iip3` checks the model's IIP3 against a transistor two-tone at tt with the same tones (10 and 20.2 MHz, 0.5 V peak each), amplitude and code, and is not part of CI. At revision a0c5c9c (the circuits, model and benches of 7262835) it gave 56.4 dBV on the model and 53.5 dBV on the transistors (extracted cores), 2.9 dB apart, in 9.6 minutes of wall time from a fresh clone. The input pair's third-order coefficient is -10.0 V^-2 at tt.
 
 ## Search logic
 
@@ -104,7 +104,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (a0c5c9c) took 73 minutes of wall time on 8 cores. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (7262835) took 68 minutes of wall time on 8 cores. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Ports
 

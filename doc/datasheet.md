@@ -79,13 +79,13 @@ During a calibration the banks always follow the search, whatever use_ext says, 
 
 ## Electrical characteristics
 
-The table gives the least, the typical (tt) and the largest figure over the three corners, and over the mismatch samples where the conditions say so. Run CI is the `.ci/run` of revision a0c5c9c from a fresh clone, whose `signoff run` simulated every figure in ngspice with the kit's models. Run iip3 is `make iip3` at the same revision. The Netlist column says what was simulated. "extracted" is the whole channel with all five integrator cores from their extracted layout (Magic, parasitic capacitance, parallel fingers merged) and the other blocks from their schematic with estimated wire loads. "model" is the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and "routed" the search logic's routed netlist in OpenROAD. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+The table gives the least, the typical (tt) and the largest figure over the three corners, and over the mismatch samples where the conditions say so. Run CI is the `.ci/run` of revision 7262835 from a fresh clone, whose `signoff run` simulated every figure in ngspice with the kit's models. Run iip3 is `make iip3` at revision a0c5c9c, whose circuits, model and benches are those of 7262835. The Netlist column says what was simulated. "extracted" is the whole channel with all five integrator cores from their extracted layout (Magic, parasitic capacitance, parallel fingers merged) and the other blocks from their schematic with estimated wire loads. "model" is the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and "routed" the search logic's routed netlist in OpenROAD. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 <!-- characteristics: written by doc/characteristics.py from the run folders, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
 | -3 dB corner after calibration | tt, slow_cold, fast_hot | 1.972 | 1.987 | 1.998 | MHz | extracted | CI |
-| -3 dB corner after calibration | 8 mismatch samples at each corner | 1.968 |  | 2.057 | MHz | extracted | CI |
+| -3 dB corner after calibration | 8 mismatch samples at each corner | 1.968 |  | 2.002 | MHz | extracted | CI |
 | -3 dB corner after calibration | tt, every res_high_po scaled by 0.8 and 1.2 | 1.991 |  | 2.012 | MHz | extracted | CI |
 | Code found | tt, slow_cold, fast_hot | 4 | 12 | 24 |  | extracted | CI |
 | Calibration time | rising clk edges from rst_n release to done |  | 61 | 61 | cycles | extracted | CI |
@@ -107,7 +107,7 @@ The table gives the least, the typical (tt) and the largest figure over the thre
 | Search logic hold slack | routed, slow and fast, 5% derate |  | 0.094 |  | ns | routed | CI |
 <!-- end of characteristics -->
 
-Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power includes the 60 uW drawn from vref. The bias current follows 1/R, so the channel draws the most at fast_hot. One mismatch sample at slow_cold found code 3 where 3.89 was needed (2.057 MHz, +2.9%). Its passes read 3.75 and 3.00, a mean of 3.375 that rounds down, because at slow_cold the replica reads about a quarter step below the filter's need. The drift row holds the code found at 27 C (tt) and changes only the temperature. The corner then follows res_high_po's temperature coefficient, because the kit's cap_mim_m3_1 has none. The IIP3 figures use each tone's differential rms amplitude at inp and inn, with the third-order product at 200 kHz referred to the input through the passband gain. The model's IIP3 comes from the input pair's third-order coefficient alone, measured with the first stage's outputs held.
+Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power includes the 60 uW drawn from vref. The bias current follows 1/R, so the channel draws the most at fast_hot. The fourth mismatch sample at slow_cold needs code 3.89 and sits at a rounding boundary, because at slow_cold the replica reads about a quarter step below the filter's need. Its passes read 3.75 and 3.25 in run CI (code 4, 1.993 MHz), but 3.75 and 3.00 in the run of revision a0c5c9c (code 3, 2.057 MHz, +2.9%), because the calibration transient does not repeat bit for bit between runs. The drift row holds the code found at 27 C (tt) and changes only the temperature. The corner then follows res_high_po's temperature coefficient, because the kit's cap_mim_m3_1 has none. The IIP3 figures use each tone's differential rms amplitude at inp and inn, with the third-order product at 200 kHz referred to the input through the passband gain. The model's IIP3 comes from the input pair's third-order coefficient alone, measured with the first stage's outputs held.
 
 ## Typical performance curves
 
