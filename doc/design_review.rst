@@ -42,7 +42,7 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - Two passes, the second with the replica input, the thresholds and the plate steps swapped, and the mean of their results.
      - ``corner_mismatch``, 8 samples at each corner, cal prints both passes' results.
-     - Met: every sample lands between 1.968 and 2.002 MHz (revision 7262835), and up to 2.057 MHz in the run of a0c5c9c (F1).
+     - Met: every sample lands between 1.968 and 2.002 MHz (revision 7262835), and up to 2.057 and 2.061 MHz in the runs of a0c5c9c and b56a4ae (F1).
    * - D6
      - A strobe on the edge that starts the next reset loses half a code step within 50 ps.
      - major
@@ -132,7 +132,7 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - The rounding of the sum is half a step, with nothing added for each pass's truncation, so code = min((S + 4) >> 3, 31). A pass stopped at result 0 reads the mean high, and so does the offset's bias b, which the dropped eighth offsets. When the passes agree S is even and the code is the same as with S + 5. A negative fraction would need more trials than the 64-cycle limit leaves.
      - Logic bench with needed codes 1.0, 1.10 and 1.25 (row ``logic_worst_step``).
-     - Met: code 1 at needed 1.10, and the bench's worst case is 0.62 step (0.90 with S + 5). On the transistors one slow_cold mismatch sample took code 3 (2.057 MHz, +2.9%) in the run of a0c5c9c, because its sum was 3 modulo 8 and the replica reads low there, and code 4 in the run of 7262835.
+     - Met: code 1 at needed 1.10, and the bench's worst case is 0.62 step (0.90 with S + 5). On the transistors one slow_cold mismatch sample took code 3 (2.057 MHz, +2.9%) in the run of a0c5c9c, because its sum was 3 modulo 8 and the replica reads low there, code 4 in the run of 7262835, and code 3 again in the run of b56a4ae, where a second slow_cold sample took code 3 too (2.061 MHz, +3.1%).
    * - F2
      - The mean of the two passes sits e^2 (28 + N) / (1 - e^2) above the needed code, because each pass quantizes before the mean. At needed 2.4922 with a half-step offset the code is 3, 0.508 step off, so the half-step bound of ``logic_offset`` fails near every half code.
      - minor
@@ -144,7 +144,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - The corner rows rest on simulation over the corners, the mismatch samples and the crossings, with the margin measured there.
      - ``corner``, ``corner_mismatch`` and the crossed-corner calibration.
-     - Met in simulation: from 1.968 to 2.002 MHz over the corners and samples (-1.6% to +0.1%, revision 7262835; up to +2.9% at a0c5c9c), and 1.981 to 2.021 MHz over the crossings (revision a873ed8).
+     - Met in simulation: from 1.968 to 2.002 MHz over the corners and samples (-1.6% to +0.1%, revision 7262835; up to +2.9% at a0c5c9c and +3.1% at b56a4ae), and 1.981 to 2.021 MHz over the crossings (revision a873ed8).
    * - F4
      - Pass 1 decides on one pair of resistive sums and pass 2 on the other, so their ratio errors are not cancelled by the chop: about 0.20% of RC at 3 sigma, with no budget line.
      - minor

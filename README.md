@@ -64,7 +64,7 @@ Every figure below comes from the `.ci/run` of revision 7262835 from a fresh clo
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`, on the pending list with its analysis), and a worst |code - needed| of 0.62 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max).
 
-The aim of every corner and every mismatch sample within 3% of 2.0 MHz is reached in these runs: the calibrated corner spans 1.968 to 2.002 MHz (-1.6 to +0.1%). The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.65 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The fourth mismatch sample at slow_cold, which needs code 3.89, sits at such a boundary: its passes read 3.75 and 3.25 in this run (code 4), but 3.75 and 3.00 in the run of a0c5c9c, which gave code 3 and 2.057 MHz (+2.9%) with the half-step rounding of the sum, because the calibration transient does not repeat bit for bit between runs. The plate step error reached 16.9% in this run and 17.6% in the run of a0c5c9c, so that row has less margin than the others. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
+In this run every corner and every mismatch sample lands within 3% of 2.0 MHz: the calibrated corner spans 1.968 to 2.002 MHz (-1.6 to +0.1%). That aim is not met in every run, see below. The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.65 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The first and fourth mismatch samples at slow_cold, which need codes 3.95 and 3.89, sit at such a boundary. In this run their passes read 14 and 14 and 15 and 13 quarter steps (code 4). In the runs of a0c5c9c and b56a4ae, with the same circuits and logic, the fourth read 15 and 12 and took code 3 (2.057 MHz, +2.9%), and in the run of b56a4ae the first read 13 and 14 and took code 3 (2.061 MHz, +3.1%), because the calibration transient does not repeat bit for bit between runs and the half-step rounding of the sum rounds an odd sum down. The specification's 5% holds in every run. The plate step error reached 16.9% in this run and 17.6% in the run of a0c5c9c, so that row has less margin than the others. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
 
 ![Calibrated response at the three corners](doc/response.png)
 
@@ -104,7 +104,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (7262835) took 68 minutes of wall time on 8 cores. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (b56a4ae) took 61 minutes of wall time on 8 cores, and the two before it 68 and 73 minutes. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Ports
 

@@ -88,5 +88,5 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 - **Release of rst_n.** With rst_n's release asynchronous to the clock, a release near a rising edge could reach the state register and cal_en's register on different edges and leave cal_en low for the whole search. The flow also found 0.17 ns of recovery slack at the falling-edge strobe register with rst_n budgeted at half a period. The release now passes a two-flop synchroniser, so done rises on the 61st edge instead of the 59th.
 - **Smoke deck after the synchroniser.** The d_cosim smoke deck read the decisions at fixed edges from the release and gave passes of 31 and 80. Its edges moved by two.
 - **Reset test with floating inputs.** The first Icarus reset test after the external-code mode left use_ext and code_ext undriven and counted code[4:0] unknown after done (5 outputs). The test drives both from time 0 and toggles them after done.
-- **Rounding at a clipped pass.** With code = (S + 5) >> 3, a chopped pass that reads below code 0 stops at result 0, and needed code 1.10 with a +3 sigma latch offset gave code 2 (0.90 step, design review F1). Dropping the eighth that corrects each pass's truncation gives code 1 there and 0.62 step at worst over the logic bench, and the same code as before wherever the two passes' sum is not 3 modulo 8. On the transistors, in the run of a0c5c9c, slow_cold's fourth mismatch sample (needed 3.89, passes 15 and 12) took code 3 (2.057 MHz) where 5/8 gives code 4, because the replica reads about a quarter step low at slow_cold. In the run of 7262835 the same sample read 15 and 13 and took code 4, because the calibration transient does not repeat bit for bit. Keeping 5/8 and dropping the eighth only when a pass ends at result 0 gives 0.73 step on the logic bench and leaves every code of the corners and samples as before. It was tried on the logic bench only.
+- **Rounding at a clipped pass.** With code = (S + 5) >> 3, a chopped pass that reads below code 0 stops at result 0, and needed code 1.10 with a +3 sigma latch offset gave code 2 (0.90 step, design review F1). Dropping the eighth that corrects each pass's truncation gives code 1 there and 0.62 step at worst over the logic bench, and the same code as before wherever the two passes' sum is not 3 modulo 8. On the transistors, in the run of a0c5c9c, slow_cold's fourth mismatch sample (needed 3.89, passes 15 and 12) took code 3 (2.057 MHz) where 5/8 gives code 4, because the replica reads about a quarter step low at slow_cold. In the run of 7262835 the same sample read 15 and 13 and took code 4, and in the run of b56a4ae it took code 3 again and slow_cold's first sample (needed 3.95, passes 13 and 14) took code 3 too (2.061 MHz, +3.1%), because the calibration transient does not repeat bit for bit. Keeping 5/8 and dropping the eighth only when a pass ends at result 0 gives 0.73 step on the logic bench and leaves every code of the corners and samples as before. It was tried on the logic bench only.
 - **Bench against a rebuilt library.** A drift run stopped with "done never rose" because `make cosim` replaced the d_cosim library with one of another port count while its deck was starting. Rebuild the library only when no channel bench is running.
