@@ -179,6 +179,26 @@ module tb_lakro_cal;
     return (code != 5'd12 || plate != PLATE_VCM || cal_en || rep_rst || rep_int || chop || strobe || done) ? 1 : 0;
   endfunction
 
+  // Release reset and stop a third of a period after the given rising edge of the search
+  task automatic run_into_search(input int edges);
+    rst_n = 1'b0;
+    @(posedge clk);
+    #(PERIOD / 3.0);
+    rst_n = 1'b1;
+    repeat (edges) @(posedge clk);
+    #(PERIOD / 3.0);
+  endtask
+
+  // Assert reset, and count one failure if any output keeps its value
+  task automatic reset_now(input string complaint, inout int count);
+    rst_n = 1'b0;
+    #(0.01);
+    if (check_reset() != 0) begin
+      report(complaint);
+      count++;
+    end
+  endtask
+
   // Outputs once the search is over
   function automatic int check_finished(input logic [4:0] expected_code);
     return (!done || cal_en || rep_rst || rep_int || chop || strobe || plate != PLATE_VCM || code != expected_code)
@@ -350,23 +370,13 @@ module tb_lakro_cal;
     needed = 12.0;
     offset_steps = 0.0;
     offset_relative = 0.0;
-    rst_n = 1'b0;
     cmp = 1'b0;
-    @(posedge clk);
-    #(PERIOD / 3.0);
-    rst_n = 1'b1;
-    repeat (39) @(posedge clk);
-    #(PERIOD / 3.0);
+    run_into_search(39);
     if (plate == PLATE_VCM) begin
       report("the plate was not stepped in the cycle chosen for the reset");
       failures++;
     end
-    rst_n = 1'b0;
-    #(0.01);
-    if (check_reset() != 0) begin
-      report("outputs did not take their reset values at once");
-      failures++;
-    end
+    reset_now("outputs did not take their reset values at once", failures);
 
     // Start afresh after the aborted search
     $display("fresh calibration after the aborted one");
@@ -381,22 +391,12 @@ module tb_lakro_cal;
     $display("reset in the second pass with use_ext high");
     use_ext = 1'b1;
     code_ext = 5'd27;
-    rst_n = 1'b0;
-    @(posedge clk);
-    #(PERIOD / 3.0);
-    rst_n = 1'b1;
-    repeat (52) @(posedge clk);
-    #(PERIOD / 3.0);
+    run_into_search(52);
     if (!chop || done || code == code_ext) begin
       report("not in the second pass of the search at the chosen reset");
       failures++;
     end
-    rst_n = 1'b0;
-    #(0.01);
-    if (check_reset() != 0) begin
-      report("outputs did not take their reset values at once with use_ext high");
-      failures++;
-    end
+    reset_now("outputs did not take their reset values at once with use_ext high", failures);
     use_ext = 1'b0;
 
     // Hold use_ext high from reset, with external codes off every trial of the search

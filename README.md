@@ -126,7 +126,7 @@ make test
 
 ## Calibration
 
-Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold). Two edges later cal_en rises, and the logic waits 16 cycles for the replica OTA, which settles in 4.5 to 5.1 cycles. Each pass has 7 trials of 3 cycles. In each trial the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A trial is kept while the replica ends above the threshold, which means that the capacitance is still too small.
+Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold, extracted cores, CI run of 7262835). Two edges later cal_en rises, and the logic waits 16 cycles for the replica OTA, which settles in 4.5 to 5.1 cycles. Each pass has 7 trials of 3 cycles. In each trial the trial code goes to every bank with the replica reset, the replica integrates vref through R_rep for exactly one clock period, and the comparator is strobed on the falling edge in the middle of the hold cycle. A trial is kept while the replica ends above the threshold, which means that the capacitance is still too small.
 
 The first 5 trials find the integer code n, MSB first. The last two are fractional trials of code n + 1: one extra bank unit on each side of the replica has its top plate on the virtual ground, and its plate B steps from VCM to a ladder tap once R_rep is steered away at the end of the integration. The injected charge moves the replica's output by half a step, then by a quarter or three quarters of a step, of whatever code is tried, because the unit is one of the 28 + n + 1 units that the charge spreads over. Each pass so gives a 7-bit result 4n + f. The second pass swaps the replica input, the thresholds and the sides of the plate step, so offsets enter the two passes with opposite signs. The code is min((S + 4) >> 3, 31), with S the sum of both results, and done rises on the 61st rising edge after the release. After done cal_en falls, the replica OTA is switched off, and the banks hold the code until the next reset.
 
@@ -136,7 +136,7 @@ During reset the code is 12, the nominal, so an uncalibrated channel sits near i
 
 ![Layout of the integrator core](doc/intcore_layout.png)
 
-`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot. The plot is drawn by `doc/plot_gds.py` (`make layout-plot`).
+`make gds` draws the core in `build/gds/lakro_intcore.gds` (309.72 x 106.56 um), and `make extract` extracts it with Magic and merges parallel fingers into one device each, keeping every capacitance (429 devices become 52). The input pair is a common centroid in ABBA columns and the mirrors are interdigitated. The two banks are mirrored about the OTA's axis, each group of switched units lies about its bank's centre, a ring of dummy units surrounds each bank, and the switches and the OTA's rows sit in guard rings. The output stage's drains come out as `drvp` and `drvn`, apart from the bank plates and the common-mode sense on `voutp` and `voutn`, so the stability bench breaks the loops between them. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (antenna and density rules are not run), LVS in netgen, and the bench `core`, which puts the extracted core alone in an integrator with integrator 4's load at codes 0, 12 and 31. The least phase margin of its loops is 51.6 deg at fast_hot, on the extracted core in the CI run of 7262835. The plot is drawn by `doc/plot_gds.py` (`make layout-plot`).
 
 ## Layout of the repository
 
