@@ -46,8 +46,8 @@ def parameters(words):
 
 
 def merge(lines):
-    """Merged device lines and the untouched rest, in Magic's order."""
-    groups, order, kept = defaultdict(list), [], []
+    """Merged device lines and the untouched rest, each in one canonical order."""
+    groups, kept = defaultdict(list), []
     for line in lines:
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
@@ -70,12 +70,10 @@ def merge(lines):
         else:
             kept.append(line)
             continue
-        if key not in groups:
-            order.append(key)
         groups[key].append(params)
 
     devices = []
-    for k, key in enumerate(order):
+    for k, key in enumerate(sorted(groups)):
         members = groups[key]
         if key[0] == "mos":
             _, model, drain, gate, source, bulk, length = key
@@ -87,7 +85,26 @@ def merge(lines):
             _, model, top, bottom, width, length = key
             count = len(members)
             devices.append(f"Xmerged{k} {top} {bottom} {model} w={width} l={length} m={count} mult={count}")
-    return devices, kept
+    return devices, canonical(kept)
+
+
+def canonical(lines):
+    """Capacitors sorted by their nets and value and named in that order, ahead of any other line.
+
+    Magic writes the same capacitors in an order that changes from build to build, and ngspice's
+    rounding follows the order of the elements, so an unsorted netlist does not repeat a run.
+    """
+    capacitors, others = [], []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() == "c" and len(words) == 4:
+            first, second = sorted(words[1:3])
+            capacitors.append((first, second, number(words[3]), words[3]))
+        else:
+            others.append(line)
+    capacitors.sort()
+    named = [f"C{k} {first} {second} {value}" for k, (first, second, _, value) in enumerate(capacitors)]
+    return named + others
 
 
 def extract(gds, folder):

@@ -1,5 +1,6 @@
 """Merging of parallel devices in the extracted core"""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -52,3 +53,32 @@ def test_numbers_with_scale_suffixes():
     assert extract_merged.number("3meg") == pytest.approx(3e6)
     with pytest.raises(SystemExit):
         extract_merged.number("1.2x")
+
+
+def test_order_of_magic_lines_does_not_change_the_netlist():
+    print("the same devices and capacitors in two orders give one netlist, line for line")
+    lines = [f"X0 tail ibias vdd vdd {PFET} ad=1 pd=1 as=1 ps=1 w=10 l=1",
+             "X1 vinp voutn sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76",
+             "C0 vinp voutn 1.5f", "C1 b a 0.2f", f"X2 a g b vss {PFET} ad=1 pd=1 as=1 ps=1 w=1 l=1",
+             "C2 a vss 3f", "X3 vinp voutn sky130_fd_pr__cap_mim_m3_1 l=7.76 w=7.76"]
+    forward = extract_merged.merge(lines)
+    backward = extract_merged.merge(lines[::-1])
+    assert forward == backward
+    assert forward[1] == ["C0 a b 0.2f", "C1 a vss 3f", "C2 vinp voutn 1.5f"]
+
+
+def test_two_builds_give_one_file(tmp_path):
+    print("Magic extracts the drawn core twice, and both merged netlists are the same byte for byte")
+    gds = ROOT / "build" / "gds" / "lakro_intcore.gds"
+    if not gds.is_file():
+        pytest.fail(f"{gds} is missing: run 'make gds' first")
+    outputs = []
+    for run in ("first", "second"):
+        target = tmp_path / run / "lakro_intcore_merged.spice"
+        target.parent.mkdir()
+        done = subprocess.run([sys.executable, str(ROOT / "layout" / "extract_merged.py"), str(gds),
+                               str(ROOT / "circuit" / "lakro_intcore.spice"), str(target)],
+                              capture_output=True, text=True, timeout=900)
+        assert done.returncode == 0, done.stdout + done.stderr
+        outputs.append(target.read_bytes())
+    assert outputs[0] == outputs[1]
