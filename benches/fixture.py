@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -213,10 +212,11 @@ def run_ngspice(folder, deck_name, text, minutes=20):
     return log
 
 
-def run_decks(folder, decks, workers=2):
-    """Run decks in the folder, two at a time, each with the folder's own start-up file.
+def run_decks(folder, decks):
+    """Run decks in the folder one after another, each with the folder's own start-up file.
 
-    Returns whether each deck ran cleanly, and leaves its log beside it.
+    signoff gives a bench one core, so the decks never run side by side. Returns whether each
+    deck ran cleanly, and leaves its log beside it.
     """
 
     def one(deck):
@@ -227,8 +227,7 @@ def run_decks(folder, decks, workers=2):
         print(f"{deck} finished with code {done.returncode}", flush=True)
         return done.returncode == 0 and not re.search(r"^\s*error|singular|timestep too small|no such vector|redefinition of", log, re.I | re.M)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(zip(decks, pool.map(one, decks)))
+    return {deck: one(deck) for deck in decks}
 
 
 def printed(log, name):

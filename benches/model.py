@@ -2,7 +2,6 @@
 
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,11 +56,9 @@ def measured(call):
         raise BenchError(str(error)) from None
 
 
-def run_parallel(folder, decks):
-    """Run up to two decks at once, each checked as fixture.run_ngspice checks one."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(fixture.run_ngspice, folder, name, text) for name, text in decks.items()]
-        return [job.result() for job in jobs]
+def run_each(folder, decks):
+    """Run the decks one after another, because signoff gives a bench one core."""
+    return [fixture.run_ngspice(folder, name, text) for name, text in decks.items()]
 
 
 def values(log, name):
@@ -288,7 +285,7 @@ def extract(env):
     folder, netlist = env["folder"], env["netlist"]
     nets = stage_nets(netlist)
     print(f"first-stage nets {nets[0]} and {nets[1]}", flush=True)
-    _, blocks = run_parallel(folder, {"open_loop.sp": open_loop_deck(env), "blocks.sp": blocks_deck(env)})
+    _, blocks = run_each(folder, {"open_loop.sp": open_loop_deck(env), "blocks.sp": blocks_deck(env)})
     null, gain, swing = open_loop(folder)
     print(f"open loop: offset {null * 1e3:.4f} mV, gain {gain:.1f}, swing {swing:.3f} V", flush=True)
 
@@ -484,11 +481,8 @@ def main():
     codes = sorted(set(CHECKED_CODES) | {nearest})
 
     # Transistors at the checked codes, and the model's two-tone beside them
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        transistor = pool.submit(fixture.run_ngspice, folder, "transistor_ac.sp", transistor_deck(env, codes))
-        tones = pool.submit(model_iip3, folder, parameters, nearest)
-        transistor.result()
-        iip3 = tones.result()
+    fixture.run_ngspice(folder, "transistor_ac.sp", transistor_deck(env, codes))
+    iip3 = model_iip3(folder, parameters, nearest)
     measured_corners = transistor_corners(folder, codes)
     lines = ["code,model_mhz,transistor_mhz,error_pct"]
     errors = []
