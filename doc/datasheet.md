@@ -139,6 +139,6 @@ The project's open items stand in `signoff/pending`. Those that matter to you ar
 
 - With a comparator offset of a quarter or half a code step, 2 of the logic bench's 808 cases land more than half a step from the code needed (0.508 step at worst). Two passes whose thresholds are moved by the offset in opposite directions read their mean slightly high, and no search of this kind with a nonzero offset stays within half a step near every half code. Over the latch's measured 3 sigma offsets the code stays within 0.62 step of the one needed.
 - The latch pair's 3 sigma offset is 13.3 mV against the 5 mV design target (a schematic figure from the block's design at an earlier revision, not made by a CI run and not re-run here). The chopped second pass cancels it to first order.
-- The OTA's white noise (6.4 nV/rtHz) and 1/f corner (140 kHz) miss their design targets of 5 nV/rtHz and 30 kHz (schematic figures from the block's design at an earlier revision, not made by a CI run and not re-run here). The channel meets its noise limit.
+- The OTA's input-referred white noise (6.39 nV/rtHz at 10 MHz) and 1/f corner (161 kHz, where the 1/f power equals the white power) miss their design targets of 5 nV/rtHz and 30 kHz. Both come from `.noise` on the drawn core's extraction at tt and code 12, biased by the bias generator's schematic, with the loop closed for DC only (`signoff sim benches/crossed.toml ota_noise --corner tt --samples 0` at revision 9296d5b, run by hand and not in CI). The channel meets its noise limit.
 - The mismatch of the comparator's two pairs of resistive sums is not cancelled by the chop (about 0.2% of RC at 3 sigma by hand) and has not been simulated on its own.
 - The sign-off tool labels the channel's figures "schematic" and the model's too. The table above says what each run simulated.
