@@ -12,15 +12,19 @@ from measure import attenuation_db, corner_3db, read_columns
 
 CLOCK_START = 5e-9
 RELEASE = 100e-9
-CYCLES = 64 + 16
+DONE_EDGE = 61
+SETTLE_PERIODS = 4
+POWER_PERIODS = 10
+STEP_CAP = 1e-9
+RAMP_LEAD = 1e-9
 TARGET = 2.0e6
 TRIALS = 7
 WHOLE_TRIALS = 5
 COSIM = fixture.ROOT / "build" / "rtl" / "lakro_cal_cosim.so"
 PLATE_LINES = [f"l_plate{index}" for index in range(7)]
 WAVES = ["v(rst_n)", "v(done)", "v(l_c0)", "v(l_c1)", "v(l_c2)", "v(l_c3)", "v(l_c4)", "v(l_strobe)", "v(l_chop)",
-         "v(l_rst)", "v(l_int)", "v(l_calen)", "v(dec)", "v(clk)", "v(xdut.repp)", "v(xdut.repn)", "v(xdut.thh)",
-         "v(xdut.thl)", "v(xdut.xrep.platep)", "v(xdut.xrep.platen)", "i(vsup)", "i(vvref)"]
+         "v(dec)", "v(clk)", "v(xdut.repp)", "v(xdut.repn)", "v(xdut.thh)", "v(xdut.thl)", "v(xdut.xrep.platep)",
+         "v(xdut.xrep.platen)", "i(vsup)", "i(vvref)"]
 MARGIN = "@m.xdut.xrep.xint.{}.msky130_fd_pr__nfet_01v8_lvt[{}]"
 
 
@@ -45,7 +49,19 @@ def margin_vectors(netlist):
     return [MARGIN.format(device, quantity) for device in output_devices(netlist) for quantity in ("vds", "vdsat")]
 
 
-def logic(vdd, folder):
+def clock_file(folder, stop):
+    """Clock and reset as rows of d_source: time, then the state of each."""
+    count = int((stop - CLOCK_START) / (PERIOD / 2)) + 2
+    events = [(CLOCK_START + k * PERIOD / 2, "clk", 1 - k % 2) for k in range(count)] + [(RELEASE, "rst", 1)]
+    state = {"clk": 0, "rst": 0}
+    rows = ["0 0s 0s"]
+    for when, name, level in sorted(events):
+        state[name] = level
+        rows.append(f"{when:.15e} {state['clk']}s {state['rst']}s")
+    (folder / "clock.txt").write_text("\n".join(rows) + "\n")
+
+
+def logic(vdd, folder, stop):
     """Search logic in d_cosim, with bridges at the logic's own edges."""
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing: run 'make cosim' first")
@@ -54,19 +70,20 @@ def logic(vdd, folder):
     link = folder / "lakro_cal_cosim.so"
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
+    clock_file(folder, stop)
     outputs = " ".join(PLATE_LINES[::-1]) + " done l_c4 l_c3 l_c2 l_c1 l_c0 l_calen l_strobe l_chop l_int l_rst"
     digital = " ".join(f"cal_{name}" for name in outputs.split())
-    return f"""* Clock and reset through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} {CLOCK_START} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})
-rclk clk_src clk 50
-cclk clk 0 50f
-vrst rst_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd})
-rrst rst_src rst_n 50
-crst rst_n 0 50f
+
+    # Feed the logic its clock and reset as events. Through a bridge an analog edge arrives only at the next
+    # time point, so the grid moved every logic edge, and with it each integration, by up to 38 ps.
+    return f"""* Clock and reset, digital into the logic, with analog copies for the measures
+aclock [cal_clk cal_rst_n] lakro_clock
+.model lakro_clock d_source(input_file="clock.txt")
+aclock_copy [cal_clk cal_rst_n] [clk rst_n] lakro_cal_out
 * Search logic, with the external code held off
 vext ext_low 0 0
-acal_in [clk rst_n dec ext_low ext_low ext_low ext_low ext_low ext_low]
-+ [cal_clk cal_rst_n cal_cmp cal_use_ext cal_ext4 cal_ext3 cal_ext2 cal_ext1 cal_ext0] lakro_cal_in
+acal_in [dec ext_low ext_low ext_low ext_low ext_low ext_low]
++ [cal_cmp cal_use_ext cal_ext4 cal_ext3 cal_ext2 cal_ext1 cal_ext0] lakro_cal_in
 .model lakro_cal_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 acal [cal_ext4 cal_ext3 cal_ext2 cal_ext1 cal_ext0 cal_use_ext cal_cmp cal_rst_n cal_clk] [{digital}] lakro_cal
 .model lakro_cal d_cosim(simulation="./lakro_cal_cosim.so" delay=100p)
@@ -75,15 +92,26 @@ acal_out [{digital}] [{outputs}] lakro_cal_out
 """
 
 
+def stop_time():
+    """End of the power window after done, which rises on the 61st rising edge after the release."""
+    first = math.ceil((RELEASE - CLOCK_START) / PERIOD)
+    return CLOCK_START + (first + DONE_EDGE - 1 + SETTLE_PERIODS + POWER_PERIODS) * PERIOD + 2e-9
+
+
 def transient(env):
-    vdd, stop = env["vdd"], RELEASE + CYCLES * PERIOD
+    vdd, stop = env["vdd"], stop_time()
     vectors = WAVES + [f"v({line})" for line in PLATE_LINES] + margin_vectors(env["netlist"])
-    deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env) + logic(vdd, env["folder"])
+    deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env)
+    deck += logic(vdd, env["folder"], stop)
+
+    # Every logic edge is a breakpoint and the truncation error sets the step through each trial, so the
+    # cap binds only where the circuit holds
     deck += f""".control
 save {' '.join(vectors)}
 op
 print {fixture.MISMATCH_DEVICE}
-tran 50p {stop} 0 200p
+tran 50p {stop} 0 {STEP_CAP}
+rusage trantime tranpoints accept rejected
 wrdata waves.txt {' '.join(vectors)}
 .endc
 .end
@@ -118,7 +146,7 @@ def search_result(env, time, waves):
     clocks = np.array(crossings(time, waves["v(clk)"], half))
     done_cycles = int(np.count_nonzero((clocks > release[0]) & (clocks < done[0])))
 
-    settle = done[0] + 4 * PERIOD
+    settle = done[0] + SETTLE_PERIODS * PERIOD
     code = sum(int(at(time, waves[f"v(l_c{bit})"], settle) > half) << bit for bit in range(5))
 
     # Read every trial at its strobe, and its decision latched at the next rising edge
@@ -136,39 +164,32 @@ def search_result(env, time, waves):
         keep = (at(time, waves["v(dec)"], register - 0.2e-9) > half) != chopped
         trial = sum(int(at(time, waves[f"v(l_c{bit})"], strobe) > half) << bit for bit in range(5))
         margin = min(at(time, waves[drain], strobe) - at(time, waves[saturation], strobe) for drain, saturation in devices)
-        trials.append({"code": trial, "keep": keep, "chop": chopped, "residue": at(time, residue, strobe),
+        ramp = at(time, residue, clocks[clocks < strobe][-1] - RAMP_LEAD)
+        trials.append({"code": trial, "keep": keep, "chop": chopped, "residue": at(time, residue, strobe), "ramp": ramp,
                        "threshold": at(time, threshold, strobe), "low": at(time, lowest, strobe), "margin": margin})
         drift = max(drift, abs(at(time, residue, register - 0.2e-9) - at(time, residue, strobe)))
         for plate in ("v(xdut.xrep.platep)", "v(xdut.xrep.platen)"):
             settling = max(settling, abs(at(time, waves[plate], register - 0.2e-9) - at(time, waves[plate], strobe)))
 
-    # Plate step of each fractional trial against the step that the logic's plate line asks for. Plate
-    # input k moves the replica by (k - 3) / 4 of the threshold over the 28 + code units of its bank.
-    # The replica still settles by about 3.5% after the integrating edge, so that growth, fitted
-    # against the code over the pass's whole-code trials, is taken out first.
-    shift_error = 0.0
-    plate = waves["v(xdut.xrep.platep)"]
-    growth = {}
-    for number in range(2):
-        own = [(trials[k]["code"], at(time, residue, strobe) / at(time, residue, clocks[clocks < strobe][-1]) - 1)
-               for k, strobe in enumerate(strobes) if k // TRIALS == number and k % TRIALS < WHOLE_TRIALS]
-        growth[number] = np.polyfit([code for code, _ in own], [ratio for _, ratio in own], 1)
+    # Plate input of each trial, one step away from vcm in the fractional ones
     for k, strobe in enumerate(strobes):
         if k % TRIALS < WHOLE_TRIALS:
+            trials[k]["plate"] = fixture.PLATE_VCM
             continue
         selected = [index for index, line in enumerate(PLATE_LINES) if at(time, waves[f"v({line})"], strobe) > half]
-        if len(selected) != 1 or selected[0] == 3:
+        if len(selected) != 1 or selected[0] == fixture.PLATE_VCM:
             raise BenchError(f"trial {k + 1} selects plate inputs {selected}, not one step away from vcm")
-        edge = clocks[clocks < strobe][-1]
+        edge, plate = clocks[clocks < strobe][-1], waves["v(xdut.xrep.platep)"]
         if abs(at(time, plate, strobe) - at(time, plate, edge)) < trials[k]["threshold"] / 16:
             raise BenchError(f"plate B did not move in trial {k + 1}")
-        settled = at(time, residue, edge) * (1 + np.polyval(growth[k // TRIALS], trials[k]["code"]))
-        jump = at(time, residue, strobe) - settled
-        expected = (selected[0] - 3) / 4 * trials[k]["threshold"] / (28 + trials[k]["code"])
-        shift_error = max(shift_error, abs(jump / expected - 1))
+        trials[k]["plate"] = selected[0]
+    shift_error = plate_shift_error(trials)
 
     # Power while filtering, after the tuning loop has stopped
-    window = (time > settle) & (time < settle + 10 * PERIOD)
+    closing = settle + POWER_PERIODS * PERIOD
+    if time[-1] < closing:
+        raise BenchError(f"the record ends {(closing - time[-1]) * 1e9:.1f} ns before the power window closes")
+    window = (time > settle) & (time < closing)
     if np.count_nonzero(window) < 10:
         raise BenchError("too few points after done to take the power")
     supply = -np.trapezoid(waves["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
@@ -191,6 +212,36 @@ def search_result(env, time, waves):
     else:
         values["trip_code"] = trip
     return values
+
+
+def plate_shift_error(trials):
+    """Largest error of the replica's step at plate B over the fractional trials.
+
+    Each fractional trial is read against the whole-code trial of its pass at the same code, as the
+    replica's rise from its ramp 1 ns before the integrating edge to the strobe. Both ends lie where
+    the grid does not decide the value, and the difference leaves out what the two integrations did
+    apart, so only the plate's charge remains. Plate input k moves the replica by (k - 3) / 4 of the
+    threshold over the 28 + code units of its bank.
+    """
+    worst = None
+    for k, trial in enumerate(trials):
+        if k % TRIALS < WHOLE_TRIALS:
+            continue
+        number = k // TRIALS
+        same = [other for index, other in enumerate(trials[number * TRIALS:(number + 1) * TRIALS])
+                if index < WHOLE_TRIALS and other["code"] == trial["code"]]
+        if not same:
+            raise BenchError(f"pass {number + 1} has no whole-code trial at code {trial['code']} "
+                             f"to read the plate step of trial {k + 1} against")
+        step = trial["residue"] - trial["ramp"] - (same[0]["residue"] - same[0]["ramp"])
+        expected = (trial["plate"] - fixture.PLATE_VCM) / 4 * trial["threshold"] / (28 + trial["code"])
+        if expected == 0:
+            raise BenchError(f"trial {k + 1} has no plate step to read")
+        error = abs(step / expected - 1)
+        worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise BenchError("no fractional trial to read the plate step from")
+    return worst
 
 
 def pass_results(trials):

@@ -257,6 +257,96 @@ def test_trip_code_needs_a_bracket():
     assert cal.trip_code([]) is None
 
 
+def stepped(first, second, gains, threshold=0.5):
+    """Trials whose fractional ones carry a plate step of the given gain over its ideal size."""
+    made = trials(first, second, threshold)
+    for k, trial in enumerate(made):
+        if k % 7 < 5:
+            trial["plate"] = 3
+            trial["ramp"] = 0.95 * trial["residue"]
+            continue
+        number = k // 7
+        plate = 3 + (1 - 2 * number) * (2 if k % 7 == 5 else 1)
+        whole = next(other for other in made[7 * number:7 * number + 5] if other["code"] == trial["code"])
+        trial["plate"] = plate
+        trial["ramp"] = whole["ramp"]
+        trial["residue"] = whole["residue"] + gains.get(k, 1.0) * (plate - 3) / 4 * threshold / (28 + trial["code"])
+    return made
+
+
+def test_plate_step_against_the_whole_trial_at_its_code():
+    import cal
+
+    print("plate steps read against each pass's whole-code trial at the same code")
+    assert cal.plate_shift_error(stepped(12.8, 11.8, {})) == pytest.approx(0.0, abs=1e-9)
+    assert cal.plate_shift_error(stepped(12.8, 11.8, {5: 0.96, 13: 1.02})) == pytest.approx(0.04, abs=1e-9)
+    assert cal.plate_shift_error(stepped(12.8, 11.8, {5: 1.02, 13: 0.96})) == pytest.approx(0.04, abs=1e-9)
+    assert cal.plate_shift_error(stepped(3.3, 4.1, {6: 1.5})) == pytest.approx(0.5, abs=1e-9)
+
+    print("an offset that the fractional trial's integration carries into the hold is left out")
+    made = stepped(12.8, 11.8, {5: 0.96})
+    made[6]["ramp"] += 1e-3
+    made[6]["residue"] += 1e-3
+    assert cal.plate_shift_error(made) == pytest.approx(0.04, abs=1e-9)
+    made[6]["residue"] += 0.1 * 0.25 * 0.5 / 41
+    assert cal.plate_shift_error(made) == pytest.approx(0.10, abs=1e-9)
+
+    print("a step of the wrong sign, and one that is lost")
+    assert cal.plate_shift_error(stepped(12.8, 11.8, {12: -1.0})) == pytest.approx(2.0, abs=1e-9)
+    assert cal.plate_shift_error(stepped(12.8, 11.8, {5: 0.0})) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_plate_step_needs_its_whole_trial_and_a_step():
+    import cal
+
+    made = stepped(12.8, 11.8, {})
+    made[4]["code"] = 12
+    with pytest.raises(cal.BenchError, match="no whole-code trial at code 13"):
+        cal.plate_shift_error(made)
+    made = stepped(12.8, 11.8, {})
+    made[6]["plate"] = 3
+    with pytest.raises(cal.BenchError, match="no plate step"):
+        cal.plate_shift_error(made)
+    with pytest.raises(cal.BenchError, match="no fractional trial"):
+        cal.plate_shift_error(stepped(12.8, 11.8, {})[:5])
+
+
+def test_clock_file_edges_and_release(tmp_path):
+    import cal
+
+    print("clock rows at every half period, reset released once between two edges")
+    cal.clock_file(tmp_path, 300e-9)
+    rows = [line.split() for line in (tmp_path / "clock.txt").read_text().splitlines()]
+    times = [float(row[0]) for row in rows]
+    assert rows[0] == ["0", "0s", "0s"]
+    assert times == sorted(times) and times[-1] >= 300e-9
+    rising = [float(row[0]) for before, row in zip(rows, rows[1:]) if before[1] == "0s" and row[1] == "1s"]
+    assert rising[0] == pytest.approx(cal.CLOCK_START, abs=1e-15)
+    assert np.diff(rising) == pytest.approx(np.full(len(rising) - 1, cal.PERIOD), abs=1e-15)
+    released = [float(row[0]) for before, row in zip(rows, rows[1:]) if before[2] == "0s" and row[2] == "1s"]
+    assert released == [pytest.approx(cal.RELEASE, abs=1e-15)]
+    assert all(row[2] == "0s" for row in rows if float(row[0]) < cal.RELEASE)
+
+
+def test_stop_time_closes_the_power_window():
+    import cal
+
+    print("the transient ends just after the power window that follows the 61st edge")
+    done = cal.CLOCK_START + (3 + 60) * cal.PERIOD
+    closing = done + (cal.SETTLE_PERIODS + cal.POWER_PERIODS) * cal.PERIOD
+    assert 0 < cal.stop_time() - closing < 5e-9
+
+
+def test_search_needs_the_whole_power_window():
+    import cal
+
+    time, waves = record("search_early.txt")
+    done = cal.crossings(time, waves["v(done)"], 0.9)[0]
+    keep = time < done + (cal.SETTLE_PERIODS + cal.POWER_PERIODS - 1) * cal.PERIOD
+    with pytest.raises(cal.BenchError, match="before the power window closes"):
+        cal.search_result({"vdd": 1.8}, time[keep], {name: wave[keep] for name, wave in waves.items()})
+
+
 def drawn_core(tmp_path, body):
     path = tmp_path / "cells.spice"
     path.write_text(f".subckt lakro_ota a b\n.ends\n.subckt lakro_intcore vinp vinn voutp\n{body}.ends\n")

@@ -75,7 +75,9 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 ## Testbenches
 
 - **Trapezoidal ringing.** The trapezoidal rule rang by about 1 mV from step to step on the replica outputs in the start-up bench, which read as a settling failure. That bench uses Gear integration.
-- **Plate step read from the virtual ground's settling.** The first plate-step measurement took the replica's jump from the moment plate B began to move and read 384% at tt, because the replica still grows by about 3.5% after the integrating edge as its OTA settles. The bench now fits that growth against the code over each pass's whole-code trials and takes it out before comparing the jump.
+- **Plate step read from the virtual ground's settling.** The first plate-step measurement took the replica's jump from the moment plate B began to move and read 384% at tt, because the replica still grows by about 3.5% after the integrating edge as its OTA settles. The bench then fitted that growth against the code over each pass's whole-code trials and took it out before comparing the jump.
+- **Clock edges read through a bridge.** The logic took its clock and reset through an adc_bridge from 100 ps analog ramps, and the bridge reads a crossing only at the next time point. Inside the ramp that point moved with the grid, so every logic edge came 1 to 38 ps late, and one trial's integration differed by up to 63 ps between two grids, which moved the replica's output at the strobe by up to 0.8 mV (cal at a6e1d8a, extracted cores, 200 ps against 100 ps step cap at tt, slow_cold and fast_hot). A 1 ps ramp did not cure it, because ngspice at times stepped over the pulse's corners and the edge came 50 ps late. The logic now takes clock and reset as events from a d_source file, and an output bridge makes their analog copies for the measures.
+- **Plate step read at the integrating edge.** The measure read the replica at the clock crossing that ends the integration and carried it to the strobe through a growth fitted over the whole-code trials. Per trial it moved by up to 14 points of percent between a 200 ps and a 100 ps step cap (same run as above). It now reads each fractional trial against the whole-code trial of its pass at the same code, from 1 ns before the edge to the strobe.
 - **Less-than in the control language.** `let early = a < b ? a : b` in the drivers deck read `<` as a redirection and left the vector undefined. The deck uses `lt`.
 - **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
 
