@@ -15,7 +15,7 @@ RELEASE = 100e-9
 DONE_EDGE = 61
 SETTLE_PERIODS = 4
 POWER_PERIODS = 10
-STEP_CAP = 1e-9
+STEP_CAP = 500e-12
 RAMP_LEAD = 1e-9
 TARGET = 2.0e6
 TRIALS = 7
@@ -132,6 +132,14 @@ def at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
+def mean_over(time, wave, start, stop):
+    """Mean of a wave over exactly start to stop, its ends interpolated, so the grid does not set the window."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[at(time, wave, start)], wave[inside], [at(time, wave, stop)]])
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def search_result(env, time, waves):
     """Done time, final code, each pass's result, and the replica at the strobes."""
     missing = [name for name in WAVES + [f"v({line})" for line in PLATE_LINES] if name not in waves]
@@ -189,11 +197,10 @@ def search_result(env, time, waves):
     closing = settle + POWER_PERIODS * PERIOD
     if time[-1] < closing:
         raise BenchError(f"the record ends {(closing - time[-1]) * 1e9:.1f} ns before the power window closes")
-    window = (time > settle) & (time < closing)
-    if np.count_nonzero(window) < 10:
+    if np.count_nonzero((time > settle) & (time < closing)) < 10:
         raise BenchError("too few points after done to take the power")
-    supply = -np.trapezoid(waves["i(vsup)"][window], time[window]) / (time[window][-1] - time[window][0])
-    reference = -np.trapezoid(waves["i(vvref)"][window], time[window]) / (time[window][-1] - time[window][0])
+    supply = -mean_over(time, waves["i(vsup)"], settle, closing)
+    reference = -mean_over(time, waves["i(vvref)"], settle, closing)
     power = env["vdd"] * supply + fixture.VREF * reference
 
     results = pass_results(trials)

@@ -311,6 +311,18 @@ def test_plate_step_needs_its_whole_trial_and_a_step():
         cal.plate_shift_error(stepped(12.8, 11.8, {})[:5])
 
 
+def test_mean_over_an_exact_window():
+    import cal
+
+    print("the mean of a ramp over a window whose ends fall between uneven points")
+    time = np.cumsum(np.random.default_rng(3).uniform(0.5, 1.5, 400)) * 1e-9
+    wave = 2e-3 + 1e-3 * time / time[-1]
+    start, stop = time[50] + 0.3e-9, time[300] - 0.2e-9
+    expected = 2e-3 + 1e-3 * (start + stop) / 2 / time[-1]
+    assert cal.mean_over(time, wave, start, stop) == pytest.approx(expected, rel=1e-12)
+    assert cal.mean_over(time, 2 * wave, start, stop) == pytest.approx(2 * expected, rel=1e-12)
+
+
 def test_clock_file_edges_and_release(tmp_path):
     import cal
 
