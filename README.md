@@ -132,6 +132,71 @@ The first 5 trials find the integer code n, MSB first. The last two are fraction
 
 During reset the code is 12, the nominal, so an uncalibrated channel sits near its typical corner. The external code reaches the banks only after done, because an external code on the replica's bank during the search would make every trial keep its bit.
 
+## Calibration transient
+
+The cal bench calibrates the whole channel in one transient with the search logic in d_cosim, and the hd3 and drift benches run the same transient for their code. The logic takes its clock and reset as events from `clock.txt`, which the bench writes into the run folder, and an output bridge makes analog copies of both for the measures. Every logic edge is a breakpoint and the truncation error sets the step through each trial, so the 500 ps cap binds only where the circuit holds. The transient ends 2 ns after the power window closes, 14 periods after done, and it saves only the vectors that the measures read. Its log ends with ngspice's count of time points.
+
+The measures read the replica where it holds. Each trial is read at its strobe, in the middle of the hold cycle. The plate step of a fractional trial is read against the whole-code trial of the same pass at the same code, as the replica's rise from 1 ns before the integrating edge to the strobe, so it needs neither a reading at the edge nor a fit of the replica's settling.
+
+### Spread from the time grid
+
+The table gives the nominal figures of the transient at revision a6e1d8a, with the step cap at 200 ps (`signoff sim signoff/lakro.toml cal -j 4`) and at 100 ps (the same revision with only the cap changed, `signoff sim signoff/lakro.toml cal --corner tt,slow_cold,fast_hot --samples 0 -j 3`), on the extracted cores and the schematic of the other blocks. The spread is the largest move over the three corners. Power is given to 1 nW, from the waves.
+
+| Figure | tt, 200 ps | tt, 100 ps | slow_cold, 200 ps | slow_cold, 100 ps | fast_hot, 200 ps | fast_hot, 100 ps | Spread |
+|---|---|---|---|---|---|---|---|
+| Code (pass results) | 12 (47, 47) | 12 (47, 47) | 4 (14, 14) | 4 (14, 14) | 24 (95, 95) | 24 (95, 95) | 0 |
+| Cycles to done | 61 | 61 | 61 | 61 | 61 | 61 | 0 |
+| plate_shift_error_pct, as printed | 12.21 | 14.13 | 11.06 | 9.70 | 11.84 | 9.35 | 2.49 |
+| plate_shift_error_pct, read as above | 10.98 | 18.30 | 9.30 | 13.68 | 18.69 | 14.19 | 7.32 |
+| trip_code | 11.959 | 11.973 | 3.686 | 3.703 | 23.938 | 23.903 | 0.035 |
+| rep_margin_mv | 129.28 | 128.98 | 168.54 | 168.59 | 78.48 | 78.58 | 0.30 |
+| rep_low_v | 0.22556 | 0.22546 | 0.23935 | 0.23945 | 0.19854 | 0.19856 | 0.00010 |
+| strobe_drift_mv | 0.003306 | 0.003312 | 0.001718 | 0.001721 | 0.015580 | 0.015507 | 0.000072 |
+| plate_settle_mv | 0.25542 | 0.25523 | 0.24185 | 0.24179 | 0.20318 | 0.20329 | 0.00019 |
+| power_mw | 6.766365 | 6.766362 | 4.029492 | 4.029483 | 10.767850 | 10.767860 | 0.000010 |
+| f3db_mhz and every other .ac figure | 1.98721 | 1.98721 | 1.99751 | 1.99751 | 1.97212 | 1.97212 | 0 |
+
+The grid moved the integration itself. The logic then took its clock through a bridge from a 100 ps ramp, and a bridge reads an analog edge only at the next time point, so one trial's integration differed by up to 63 ps between the two grids and the replica at the strobe by up to 0.8 mV. No second reading of those waves takes that out, and the plate step read as above moved more than the printed figure. With clock and reset as events, the step cap moves almost nothing. The nominal runs of the present transient with the cap at 500 ps (revision ba89a19) and 1 ns (cb85aae, which differs only in the cap) differ from a run with the cap at 200 ps (the same transient, cap changed for the run) by at most:
+
+| Figure | 500 ps | 1 ns |
+|---|---|---|
+| Code, pass results | same | same |
+| plate_shift_error_pct | 0.013 | 0.22 |
+| trip_code | 0.00008 | 0.00016 |
+| rep_margin_mv | 0.0005 | 0.0008 |
+| plate_settle_mv | 0.00009 | 0.00062 |
+| power_mw | 0.000014 | 0.000015 |
+| Time points at slow_cold | 14,188 | 11,650 |
+
+The 200 ps run has 22,602 time points at slow_cold. The 1 ns cap moves plate_settle_mv by more than its spread, and both caps move power by 14 to 15 nW (1.4 ppm) against a spread of 10 nW. The bench uses 500 ps.
+
+### Before and after
+
+The check covers every run of the bench, 30 in all: the three corners, 8 mismatch samples at each, and rscale 0.8 and 1.2 and vref from 1 kohm at tt. Before are the runs of a6e1d8a above, their waves measured again with the measures of ba89a19. After is `signoff sim signoff/lakro.toml cal -j 5` at ba89a19. The codes and the cycles to done are the same in all 30 runs, and so are the .ac figures, which follow the code. Three pass results differ by a quarter step, all in pass 1: fast_hot sample 1 (105 against 106), fast_hot sample 5 (104 against 103) and tt with rscale 0.8 (80 against 81). In each, one trial's residue lay 0.15 to 0.36 mV apart before and after, on either side of the latch's trip, in a whole-code trial of fast_hot sample 5 and a fractional trial of the other two.
+
+| Figure | Largest move | Spread | Runs beyond the spread |
+|---|---|---|---|
+| plate_shift_error_pct | -13.7 (fast_hot) | 7.32 | 4 of 30 |
+| trip_code, trip_error | -0.12 (fast_hot sample 8) | 0.035 | 2 of 30 |
+| rep_margin_mv | -0.21 (fast_hot sample 7) | 0.30 | 0 of 30 |
+| rep_low_v | -0.00022 (tt sample 7) | 0.00010 | 13 of 30 |
+| strobe_drift_mv | -0.0025 (fast_hot sample 1) | 0.000072 | 2 of 30 |
+| plate_settle_mv | -0.018 (fast_hot sample 5) | 0.00019 | 28 of 30 |
+| power_mw | +0.000020 (fast_hot sample 7) | 0.0000096 | 9 of 30 |
+
+Judged by the spread of the old transient, the new one does not pass. The moves come from the grid noise that the before runs carry, not from the step cap, which moves every figure far less (table above). After, the plate step reads 3.8 to 5.6% in every run, against 4.1 to 18.7% before. The move of 0.12 in fast_hot sample 8's trip code comes from its whole-code trial at code 24, which ended 0.5 mV below the threshold before and on it after, so the trip is taken from another pair of trials. The plate settling moves by up to 18 uV where a decision changed the plate inputs that followed, and by at most 2.7 uV elsewhere. The whole run took 40 minutes with 5 runs at a time.
+
+### Time of one run
+
+Each transient was timed in one nominal slow_cold run (`signoff sim signoff/lakro.toml cal --corner slow_cold --samples 0 -j 1`), the old and the new one started together while other jobs held most of the machine's cores. The wall time runs from the writing of the deck to the writing of its waves.
+
+| Transient | Time points | Wall time |
+|---|---|---|
+| a6e1d8a, 200 ps cap, to 3.18 us | 28,609 | 792 s |
+| ba89a19, 500 ps cap, to 2.97 us | 14,188 | 395 s |
+
+An earlier pair of the same runs gave 750 s for a6e1d8a against 448 s for cb85aae (1 ns cap, 11,650 time points).
+
 ## Drawn integrator core
 
 ![Layout of the integrator core](doc/intcore_layout.png)
