@@ -153,7 +153,7 @@ The table gives the nominal figures of the transient at revision a6e1d8a, with t
 | rep_low_v | 0.22556 | 0.22546 | 0.23935 | 0.23945 | 0.19854 | 0.19856 | 0.00010 |
 | strobe_drift_mv | 0.003306 | 0.003312 | 0.001718 | 0.001721 | 0.015580 | 0.015507 | 0.000072 |
 | plate_settle_mv | 0.25542 | 0.25523 | 0.24185 | 0.24179 | 0.20318 | 0.20329 | 0.00019 |
-| power_mw | 6.766365 | 6.766362 | 4.029492 | 4.029483 | 10.767850 | 10.767860 | 0.000010 |
+| power_mw | 6.766365 | 6.766362 | 4.029492 | 4.029483 | 10.767850 | 10.767860 | 0.0000096 |
 | f3db_mhz and every other .ac figure | 1.98721 | 1.98721 | 1.99751 | 1.99751 | 1.97212 | 1.97212 | 0 |
 
 The grid moved the integration itself. The logic then took its clock through a bridge from a 100 ps ramp, and a bridge reads an analog edge only at the next time point, so one trial's integration differed by up to 63 ps between the two grids and the replica at the strobe by up to 0.8 mV. No second reading of those waves takes that out, and the plate step read as above moved more than the printed figure. With clock and reset as events, the step cap moves almost nothing. The nominal runs of the present transient with the cap at 500 ps (revision ba89a19) and 1 ns (cb85aae, which differs only in the cap) differ from a run with the cap at 200 ps (the same transient, cap changed for the run) by at most:
@@ -168,7 +168,7 @@ The grid moved the integration itself. The logic then took its clock through a b
 | power_mw | 0.000014 | 0.000015 |
 | Time points at slow_cold | 14,188 | 11,650 |
 
-The 200 ps run has 22,602 time points at slow_cold. The 1 ns cap moves plate_settle_mv by more than its spread, and both caps move power by 14 to 15 nW (1.4 ppm) against a spread of 10 nW. The bench uses 500 ps.
+The 200 ps run has 22,602 time points at slow_cold. The 1 ns cap moves plate_settle_mv by more than its spread, and both caps move power by 14 to 15 nW (1.4 ppm) against a spread of 9.6 nW. The bench uses 500 ps.
 
 ### Before and after
 
@@ -184,7 +184,7 @@ The check covers every run of the bench, 30 in all: the three corners, 8 mismatc
 | plate_settle_mv | -0.018 (fast_hot sample 5) | 0.00019 | 28 of 30 |
 | power_mw | +0.000020 (fast_hot sample 7) | 0.0000096 | 9 of 30 |
 
-Judged by the spread of the old transient, the new one does not pass. The moves come from the grid noise that the before runs carry, not from the step cap, which moves every figure far less (table above). After, the plate step reads 3.8 to 5.6% in every run, against 4.1 to 18.7% before. The move of 0.12 in fast_hot sample 8's trip code comes from its whole-code trial at code 24, which ended 0.5 mV below the threshold before and on it after, so the trip is taken from another pair of trials. The plate settling moves by up to 18 uV where a decision changed the plate inputs that followed, and by at most 2.7 uV elsewhere. The whole run took 40 minutes with 5 runs at a time.
+Judged by the spread of the old transient, the new one does not pass. The moves come from the grid noise that the before runs carry. The step cap alone moves every figure far less (table above), except power, by up to 14 nW. After, the plate step reads 3.8 to 5.6% in every run, against 4.1 to 18.7% before. The move of 0.12 in fast_hot sample 8's trip code comes from its whole-code trial at code 24, which ended 0.23 mV below the threshold before and 4 uV above it after, so the trip is taken from another pair of trials. The plate settling moves by up to 18 uV where a decision changed the plate inputs that followed, and by at most 2.7 uV elsewhere. The whole run took 40 minutes with 5 runs at a time.
 
 ### Time of one run
 
