@@ -70,6 +70,7 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 - **Split nets in LVS.** cms and nbias split because their vertical connections landed beyond the CMFB tracks, which were lengthened.
 - **rpm.2.** A notch between the two sense resistors' implant regions was bridged with one region.
 - **A Miller capacitor on the other side of its nulling resistor.** This was to be the planted compensation fault, but the series RC is the same either way (66.3 and 56.3 deg at tt before and after, schematic). The planted fault shorts the nulling resistors in both views instead.
+- **Extraction order from build to build.** Magic writes the core's capacitors in an order that changes from one build to the next, with the same elements and values. ngspice's rounding follows the order of the elements, and the calibration transient carried the difference into its figures: plate_shift read 7.18% and 9.05% at slow_cold, and the trip code moved by 0.004 step, from two builds of one commit. `layout/extract_merged.py` now writes the merged devices and the capacitors in one sorted order and names the capacitors in that order, and a test extracts the core twice and compares the two files byte for byte.
 - **Extraction for the channel.** Magic's netlist has 429 devices (229 MOS with dummies, 196 MIM units, 4 resistors). The merged extraction (`layout/extract_merged.py`) has 52 and keeps every capacitor (2081.5 fF); one core deck runs in 1.2 s against 3.7 s, with margins within 0.2 deg.
 
 ## Testbenches
