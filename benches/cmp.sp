@@ -51,6 +51,7 @@ let supply = v(vdd)
 set supply_value = "$&supply"
 setplot const
 let vdd_level = $supply_value
+let half_supply = vdd_level / 2
 
 * Find the trip of repp - repn by bisection, for each chop state and replica common mode
 let shifts = vector(3)
@@ -62,19 +63,22 @@ let spacings = vector(6)
 let drops = vector(6)
 let index = 0
 let chop_state = 0
+
+* Open the window to +-64 mV, because the latch pair's offset reaches 16 mV at the gates in some samples
+let window = 0.064
 repeat 2
   let shift = 0
   repeat 3
     let center = 0.5 * (1 - 2 * chop_state)
-    let low = center - 0.02
-    let high = center + 0.02
+    let low = center - window
+    let high = center + window
     let cm_value = shifts[shift]
     let chop_value = chop_state * vdd_level
     let chopb_value = (1 - chop_state) * vdd_level
     alter vshift dc = $&cm_value
     alter vchop dc = $&chop_value
     alter vchopb dc = $&chopb_value
-    repeat 12
+    repeat 14
       let middle = (low + high) / 2
       let first = middle - 0.05
       alter vsecond dc = $&middle
@@ -95,6 +99,10 @@ repeat 2
       else
         let low = middle
       end
+    end
+    if low < center - window + 1e-4 | high > center + window - 1e-4
+      echo "ERROR: trip outside the bisection window"
+      quit 1
     end
     let tap_spacing = -1
     let spacing_wave = v(thh) - v(thl)
@@ -151,8 +159,8 @@ alter vfirst dc = $&first
 tran 5p 100n
 let strobe_time = -1
 let dec_time = -1
-meas tran strobe_time when v(strobe)=0.81 rise=2
-meas tran dec_time when v(dec)=0.81 rise=1
+meas tran strobe_time when v(strobe)=$&half_supply rise=2
+meas tran dec_time when v(dec)=$&half_supply rise=1
 if strobe_time < 0 | dec_time < strobe_time
   echo "ERROR: dec did not rise after the second strobe"
   quit 1
