@@ -52,13 +52,15 @@ set supply_value = "$&supply"
 setplot const
 let vdd_level = $supply_value
 
-* Previous inputs below the trip: a large one, as in the first trials of a search, and a small one
-let large_step = -0.25
+* Previous inputs: a small one just below the trip, and large ones either side of it as in the first
+* trials of a search
 let small_step = -0.005
+let large_steps = vector(2)
+let large_steps[0] = -0.25
+let large_steps[1] = 0.25
 let window = 0.06
 let narrow = 0.002
-let trips_small = vector(2)
-let trips_large = vector(2)
+let shifts = vector(4)
 
 * Declare the loop's vectors in the constant plot, where they outlive each transient's plot
 let center = 0
@@ -68,11 +70,13 @@ let low = 0
 let high = 0
 let middle = 0
 let first = 0
+let large_step = 0
 let trip_small = 0
 let trip_large = 0
 let edge = 0
 let bounds_held = 1
 let steps_left = 0
+let side = 0
 let chop_state = 0
 repeat 2
   let center = 0.5 * (1 - 2 * chop_state)
@@ -111,77 +115,81 @@ repeat 2
     quit 1
   end
   let trip_small = (low + high) / 2
-  let trips_small[chop_state] = trip_small
 
-  * Check the narrow window about that trip after a large previous input, else bisect the whole one
-  let low = trip_small - narrow
-  let high = trip_small + narrow
-  let steps_left = 8
-  let bounds_held = 1
-  let edge = low
+  let side = 0
   repeat 2
-    let first = edge + large_step
-    alter vsecond dc = $&edge
-    alter vfirst dc = $&first
-    tran 20p $&stop_time
-    let dec_end = -1
-    meas tran dec_end find v(dec) at=$&read_time
-    if dec_end < 0
-      echo "ERROR: no decision read"
-      quit 1
-    end
-    if edge < trip_small & dec_end > 0.5 * vdd_level
-      let bounds_held = 0
-    end
-    if edge > trip_small & dec_end < 0.5 * vdd_level
-      let bounds_held = 0
-    end
-    let edge = high
-  end
-  if bounds_held = 0
-    echo "trip after the large input lies over $&narrow V from the other, bisecting the whole window"
-    let low = center - window
-    let high = center + window
-    let steps_left = 14
-  end
+    let large_step = large_steps[side]
 
-  * Find the trip after a large previous input
-  while steps_left > 0
-    let steps_left = steps_left - 1
-    let middle = (low + high) / 2
-    let first = middle + large_step
-    alter vsecond dc = $&middle
-    alter vfirst dc = $&first
-    tran 20p $&stop_time
-    let dec_end = -1
-    meas tran dec_end find v(dec) at=$&read_time
-    if dec_end < 0
-      echo "ERROR: no decision read"
+    * Check the narrow window about that trip after a large previous input, else bisect the whole one
+    let low = trip_small - narrow
+    let high = trip_small + narrow
+    let steps_left = 8
+    let bounds_held = 1
+    let edge = low
+    repeat 2
+      let first = edge + large_step
+      alter vsecond dc = $&edge
+      alter vfirst dc = $&first
+      tran 20p $&stop_time
+      let dec_end = -1
+      meas tran dec_end find v(dec) at=$&read_time
+      if dec_end < 0
+        echo "ERROR: no decision read"
+        quit 1
+      end
+      if edge < trip_small & dec_end > 0.5 * vdd_level
+        let bounds_held = 0
+      end
+      if edge > trip_small & dec_end < 0.5 * vdd_level
+        let bounds_held = 0
+      end
+      let edge = high
+    end
+    if bounds_held = 0
+      echo "trip after the large input lies over $&narrow V from the other, bisecting the whole window"
+      let low = center - window
+      let high = center + window
+      let steps_left = 14
+    end
+
+    * Find the trip after a large previous input
+    while steps_left > 0
+      let steps_left = steps_left - 1
+      let middle = (low + high) / 2
+      let first = middle + large_step
+      alter vsecond dc = $&middle
+      alter vfirst dc = $&first
+      tran 20p $&stop_time
+      let dec_end = -1
+      meas tran dec_end find v(dec) at=$&read_time
+      if dec_end < 0
+        echo "ERROR: no decision read"
+        quit 1
+      end
+      if dec_end > 0.2 * vdd_level & dec_end < 0.8 * vdd_level
+        echo "ERROR: dec is not a logic level"
+        quit 1
+      end
+      if dec_end > 0.5 * vdd_level
+        let high = middle
+      else
+        let low = middle
+      end
+    end
+    if low < center - window + 1e-4 | high > center + window - 1e-4
+      echo "ERROR: trip outside the bisection window"
       quit 1
     end
-    if dec_end > 0.2 * vdd_level & dec_end < 0.8 * vdd_level
-      echo "ERROR: dec is not a logic level"
-      quit 1
-    end
-    if dec_end > 0.5 * vdd_level
-      let high = middle
-    else
-      let low = middle
-    end
+    let trip_large = (low + high) / 2
+    let shifts[2 * chop_state + side] = abs(trip_large - trip_small)
+    echo "chop $&chop_state: trip $&trip_small V after a small input, $&trip_large V after $&large_step V"
+    let side = side + 1
   end
-  if low < center - window + 1e-4 | high > center + window - 1e-4
-    echo "ERROR: trip outside the bisection window"
-    quit 1
-  end
-  let trip_large = (low + high) / 2
-  let trips_large[chop_state] = trip_large
-  echo "chop $&chop_state: trip $&trip_small V after a small input, $&trip_large V after a large one"
   let chop_state = chop_state + 1
 end
 
-* Take the worse trip difference of the two chop states
-let memory_chop_mv = abs(trips_large - trips_small) * 1000
-let memory_mv = vecmax(memory_chop_mv)
+* Take the largest trip shift
+let memory_mv = vecmax(shifts) * 1000
 print memory_mv
 .endc
 .end
