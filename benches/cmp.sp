@@ -86,7 +86,7 @@ repeat 2
       tran 20p 100n
       let dec_end = -1
       meas tran dec_end find v(dec) at=$&read_time
-      if dec_end < 0
+      if dec_end < -0.5
         echo "ERROR: no decision read"
         quit 1
       end

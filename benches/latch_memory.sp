@@ -96,7 +96,7 @@ repeat 2
     tran 20p $&stop_time
     let dec_end = -1
     meas tran dec_end find v(dec) at=$&read_time
-    if dec_end < 0
+    if dec_end < -0.5
       echo "ERROR: no decision read"
       quit 1
     end
@@ -133,7 +133,7 @@ repeat 2
       tran 20p $&stop_time
       let dec_end = -1
       meas tran dec_end find v(dec) at=$&read_time
-      if dec_end < 0
+      if dec_end < -0.5
         echo "ERROR: no decision read"
         quit 1
       end
@@ -162,7 +162,7 @@ repeat 2
       tran 20p $&stop_time
       let dec_end = -1
       meas tran dec_end find v(dec) at=$&read_time
-      if dec_end < 0
+      if dec_end < -0.5
         echo "ERROR: no decision read"
         quit 1
       end
