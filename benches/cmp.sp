@@ -160,7 +160,12 @@ tran 5p 100n
 let strobe_time = -1
 let dec_time = -1
 meas tran strobe_time when v(strobe)=$&half_supply rise=2
-meas tran dec_time when v(dec)=$&half_supply rise=1
+
+* Count dec's crossings from the second strobe on, because the operating point can leave the NAND
+* latch near half the supply until the first strobe
+if strobe_time > 0
+  meas tran dec_time when v(dec)=$&half_supply rise=1 td=$&strobe_time
+end
 if strobe_time < 0 | dec_time < strobe_time
   echo "ERROR: dec did not rise after the second strobe"
   quit 1
