@@ -33,6 +33,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Narrow sums.** At w = 0.69 um the residue left by the chop was 1.9 mV sigma over 8 seeds. Widening to 1.41 um brought it to 1.1 mV.
 - **Kickback of the latch's tail.** At fast_hot the tail node stepped from 0.69 to 1.98 V at the strobe and lifted both sums by about 0.5 V through the pair's gate capacitance. The sums relaxed into the replica outputs, one of them in triode, and the replica moved 0.106 mV between the strobe and the registering edge (0.27 mV at fs, 1.98 V, 85 C). NMOS sample switches now open the latch gates from the sums as the strobe rises, and the tail turns on two inverter delays later, so the kick stays on the gates.
 - **Decision outside the filter's swing.** With taps 0.604 V apart the replica decided with one output at 0.135 V at fast_hot, its output NMOS 24 to 46 mV from triode. The tap pair is now 0.50 V apart, which puts the decision at vcm +- 0.25 V and leaves 58 to 83 mV.
+- **Memory of the previous decision.** The comparator deck at tt over 8 mismatch samples failed in sample 2, where dec stayed low with 1 mV over the trip that the bisection had found. That failure was the deck's own. The pair's offset in that sample puts the trip 31.8 mV above the threshold at the replica (16 mV at the latch gates), outside the deck's +-20 mV window, so every step decided low and the bisection returned the window's edge. The deck now bisects over +-64 mV and stops with an error when a trip lands at an edge. The latch memory deck (`benches/latch_memory.sp`, strobes three clocks apart as in the search) then found a real memory at tt. After a previous strobe 250 mV above the trip, which leaves dec high, the trip moved by 0.65 mV, and after one 250 mV below by 0.008 mV. Before the second strobe the latch gates of the two cases were within 10 uV of each other, so the kick of regeneration had long settled through the sums. outp and outn rise together to about 0.9 V before they split, which is where the output inverters switch, and the NAND latch behind them loads the inverters according to the decision it holds, so it kicked back into the regenerating nodes. Two more inverter stages on each side now separate the latch from outp and outn, and the memory is 0.008 mV, the deck's resolution, at tt, slow_cold and fast_hot.
 - **Latch pair offset.** The kit's pfet_01v8_lvt matching is 10.9 mV um per device, not the 5 mV um assumed, so the 3 sigma offset is 13 mV against the 5 mV target. The chop cancels it to first order. Still open, see the rounded mean below.
 
 ## Logic
@@ -77,6 +78,7 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 - **Trapezoidal ringing.** The trapezoidal rule rang by about 1 mV from step to step on the replica outputs in the start-up bench, which read as a settling failure. That bench uses Gear integration.
 - **Plate step read from the virtual ground's settling.** The first plate-step measurement took the replica's jump from the moment plate B began to move and read 384% at tt, because the replica still grows by about 3.5% after the integrating edge as its OTA settles. The bench now fits that growth against the code over each pass's whole-code trials and takes it out before comparing the jump.
 - **Less-than in the control language.** `let early = a < b ? a : b` in the drivers deck read `<` as a redirection and left the vector undefined. The deck uses `lt`.
+- **A low decision below ground.** With the comparator's three-stage output inverters, dec settled at -7 nV at slow_cold, and the comparator decks, which took any negative reading for the -1 that a failed measure leaves, stopped with "no decision read". They now take only a reading below -0.5 V as missing. In the same run the decision-time check at slow_cold counted a crossing of dec at the first strobe, because the operating point had left the NAND latch at 0.81 V, half the supply. It now counts from the second strobe.
 - **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
 
 ## Model, logic modes and flow
