@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 
-.PHONY: all setup gmid cosim gds extract model layout-plot flow logic-plot plots sizing test cal signoff crossed iip3 clean
+.PHONY: all setup gmid cosim gds extract model layout-plot flow logic-plot plots sizing test cal signoff times crossed iip3 clean
 
 all: setup gmid cosim gds extract model
 
@@ -80,6 +80,10 @@ cal: all
 
 signoff: all
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+# Wall time of every bench run of the last whole sign-off
+times: setup
+	$(PYTHON) doc/bench_times.py build/signoff/lakro build/signoff/crossed build/signoff/intcore
 
 # Each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
 CROSSED := ss_cold_hv,ff_hot_lv,sf_cold_lv,sf_hot_hv,fs_cold_lv,fs_hot_hv,ff_rc_high,ss_rc_low
