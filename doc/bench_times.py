@@ -5,17 +5,24 @@ from collections import defaultdict
 from pathlib import Path
 
 
+def seconds(started):
+    """From a run's command file to its log, which signoff writes when the run ends."""
+    log = started.with_suffix("")
+    if not log.is_file():
+        sys.exit(f"bench_times: {started} has no log beside it, so that run did not finish")
+    return log.stat().st_mtime - started.stat().st_mtime
+
+
 def runs(folder):
-    """(group, bench, run, seconds) for every run that signoff started, from its command file to its log."""
+    """(check, bench, run, seconds) of every bench run, and of every planted fault as a whole."""
+    folder = Path(folder)
     found = []
-    for started in sorted(Path(folder).rglob("*.log.cmd")):
-        log = started.with_suffix("")
-        if not log.is_file():
-            sys.exit(f"bench_times: {started} has no log beside it, so that run did not finish")
-        seconds = log.stat().st_mtime - started.stat().st_mtime
-        parts = started.relative_to(folder).parts
-        group = "faults" if "faults" in parts[:-3] else parts[0]
-        found.append((group, parts[-3], parts[-2], seconds))
+    for started in sorted(folder.glob("spec/*/*/*.log.cmd")):
+        found.append(("spec", started.parent.parent.name, started.parent.name, seconds(started)))
+    for started in sorted(folder.glob("faults/*/run.log.cmd")):
+        found.append(("fault", started.parent.name, "every corner", seconds(started)))
+    for started in sorted(folder.glob("drc/*.log.cmd")) + sorted(folder.glob("cells/*/*.log.cmd")):
+        found.append(("layout", started.parent.name, started.name.split(".")[0], seconds(started)))
     if not found:
         sys.exit(f"bench_times: no bench runs under {folder}")
     return found

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the design started, and a second reading added three cases (R1 to R3). A third reading of the plan as changed for the offset averaging, the external-code mode, the drawn core and the model added R4 to R10. The calibration as built with fractional trials was then read once more from scratch, against the specification and the changed plan, with hand calculation and a bit-level model of the search (F1 to F6). That reading left out the driver delays beyond stage counts, the sums' settling, the latch's kickback, the offsets of the replica OTA and the CMFB, the layout and the model. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs show now. Figures come from the ``.ci/run`` of revision f44a565 from a fresh clone, on the extracted layout of the integrator cores and the schematic of the other blocks, except where a row names another run.
+The plan was reviewed against the specification before the design started, and a second reading added three cases (R1 to R3). A third reading of the plan as changed for the offset averaging, the external-code mode, the drawn core and the model added R4 to R10. The calibration as built with fractional trials was then read once more from scratch, against the specification and the changed plan, with hand calculation and a bit-level model of the search (F1 to F6). That reading left out the driver delays beyond stage counts, the sums' settling, the latch's kickback, the offsets of the replica OTA and the CMFB, the layout and the model. The sign-off as it landed was then measured for its cost and repeatability and read once more (S1 to S6). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs show now. Figures come from the ``.ci/run`` of revision f44a565 from a fresh clone, on the extracted layout of the integrator cores and the schematic of the other blocks, except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - The shift is made by charge: one bank unit on each side of the replica has its plate B stepped between ladder taps, and its charge spreads over the 28 + n + 1 units of the trial code, so the shift follows the code exactly. At code 31 the trials test code 31 with the threshold raised by the complement.
      - Logic bench with needed codes 1, 2, 28 and 29, and cal's ``plate_shift`` row on the circuit's plate step.
-     - Met: worst 0.50 step with no offset over the bench, and the plate step within 16.9% of its size at every corner and sample (revision 7262835, 17.6% at a0c5c9c).
+     - Met: worst 0.50 step with no offset over the bench, and the plate step within 5.6% of its size at every corner and sample (revision 84dd2aa, read against the whole-code trial of the same code since S2; up to 17.6% as read before).
    * - R6
      - The extracted core has no port inside either loop, and the tail's Vds - Vdsat names a schematic device.
      - major
@@ -114,7 +114,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - ``layout/extract_merged.py`` merges parallel fingers of Magic's extraction (429 devices become 52) and keeps every capacitance.
      - CI's wall time, recorded in the README. Extracted cal and hd3 at slow_cold timed alone first (5.5 and 5.8 min).
-     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision 7262835 took 68 minutes on 8 cores with the model, drift and flow benches and four planted faults (73, 68 and 75 minutes for the three runs before, 51 minutes at fea4e7d), over the 30-minute aim and inside the 120-minute limit.
+     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision 84dd2aa took 58 minutes on 8 cores with the model, drift, flow, plate and latch memory benches and four planted faults (70.5 minutes at 6294c60, 51 minutes at fea4e7d), over the 30-minute aim and inside the 120-minute limit (S3).
    * - R9
      - The channel benches include ``lakro_intcore.spice`` beside the extracted netlist, ngspice keeps the first definition, and a change of order would simulate the schematic under a figure that claims the layout.
      - minor
@@ -138,7 +138,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - None: any nonzero offset leaves a positive bias and fails some needed code within it of a half code. The bound reached with the measured offsets is derived below.
      - Logic bench with needed code 2.4922 (row ``logic_offset``).
-     - Open: 2 of 808 cases, 0.508 step, with a rounding of 5/8 and of 4/8 alike. On the pending list as out of reach for this search after three attempts.
+     - Open: 2 of 808 cases, 0.508 step, with a rounding of 5/8 and of 4/8 alike. The row carries the records of its three attempts as ``out_of_reach`` and stays on the pending list, printed as unmet with its best figure.
    * - F3
      - The corner budget's lines add to 5.2%, over the specification's 5%. Rounding, offset bias, bandwidth, window and reset lines follow the corner and add linearly (4.7%), and with the random lines the total is 5.3%.
      - minor
@@ -161,8 +161,44 @@ The plan was reviewed against the specification before the design started, and a
      - No circuit bench checked the size or sign of the plate step. A reversed plate bus turns rounding into truncation, up to a whole step off, and tt could still land on code 12.
      - minor
      - cal checks that each fractional trial tries code n + 1 (31 at the top) and measures the replica's jump at each plate step against (k - 3)/4 of the threshold over 28 + code.
-     - Row ``plate_shift``, with a planted fault that swaps two taps of one plate mux.
-     - Met: at most 16.9% at every corner and sample in the run of revision 7262835 (17.6%, 14.2% and 16.0% in the runs of a0c5c9c, f44a565 and 0607716), and the planted fault is caught at 100 to 104%.
+     - Row ``plate_shift``, and a planted fault that swaps two taps of one plate mux, caught since S4 by the plate bench's row ``plate_step``.
+     - Met: at most 5.6% at every corner and sample in the run of revision 84dd2aa, with the step read as in S2 (up to 17.6% as read before, in the run of a0c5c9c). The planted fault is caught by ``plate_step`` at 99.9%.
+   * - S1
+     - Two builds of one commit gave different calibration figures: plate_shift read 7.18% and 9.05% at slow_cold, and across CI runs slow_cold sample 4 (needed code 3.89) took code 3 three times and code 4 once. Magic writes the core's capacitors in an order that changes from build to build, and ngspice's rounding follows the order of the elements.
+     - major
+     - ``layout/extract_merged.py`` writes the merged devices and the capacitors in one sorted order and names the capacitors in that order.
+     - A test extracts the core twice and compares the two merged netlists byte for byte.
+     - Met: the two extractions are identical.
+   * - S2
+     - One build's figures moved with the time grid. The logic took its clock and reset through a bridge that reads an analog edge only at the next time point, so each logic edge moved by up to 38 ps with the grid and each integration by up to 63 ps. Between a 200 ps and a 100 ps step cap the trip code moved by 0.035 step and the plate step by 7.3 points of percent at the three corners (revision a6e1d8a).
+     - major
+     - The logic takes clock and reset as events, and the plate step of a fractional trial is read against the whole-code trial of the same code, away from the edges.
+     - The grid-spread tables in the README.
+     - Met: on the present transient a 500 ps or 1 ns cap moves the trip code by at most 0.0002 step and the plate step by 0.2 points of percent against the 200 ps cap.
+   * - S3
+     - The whole ``.ci/run`` took 61 to 75 minutes on 8 cores against the 30-minute aim. The 30 calibration transients took about 80% of the CPU, each 28,500 time points, the benches ran two ngspice processes beside signoff's own, the crossed-corner configuration ran alone on one or two cores before the channel's, and the tap-swap fault reran three whole calibrations.
+     - major
+     - The calibration transient ends at its power window, saves only what its measures read and is solved by KLU, and its edges are breakpoints of the logic. Every bench runs its decks one at a time, the small configurations run on one core beside the channel's, and the fault is aimed at a short plate-step bench (S4).
+     - The wall time of the whole ``.ci/run`` and the table of bench times in the README, and the table of every calibration figure before and after each change.
+     - Open: the whole ``.ci/run`` of revision 84dd2aa took 58 minutes on 8 cores (70.5 minutes before), over the budget of 45 minutes. One slow_cold calibration has 22,605 time points against 28,609 and takes about half the time. Every calibration figure before and after each change is tabled in the README.
+   * - S4
+     - The tap-swap fault needed three whole calibrations, because only the calibration transient read the plate step.
+     - minor
+     - A plate bench holds the replica with R_rep steered away and steps plate B through every input at codes 0, 12 and 31, against (k - 3)/4 of the threshold over 28 + code. The drawn core's capacitance across each bank takes about 4% of the step (5% with the capacitors low).
+     - Row ``plate_step`` (at most 8%), and the fault ``swapped_plate_taps`` moved onto it.
+     - Met: 4.6%, 4.0% and 5.4% at tt, slow_cold and fast_hot (``.ci/run`` of revision 84dd2aa), and 99.9% at every corner with the fault planted.
+   * - S5
+     - The comparator's trip moved with its previous decision. After a strobe that left dec high the trip moved 0.65 mV at tt (0.05 code step). outp and outn rise together to about 0.9 V before they split, where the output inverters switch, and the NAND latch behind them loads them according to the decision it holds, which kicks back into the regenerating nodes. A failure in the comparator deck's sample 2 at tt that was first read as memory came from the deck itself, whose bisection window of +-20 mV did not reach that sample's trip.
+     - minor
+     - Three inverters a side between the latch and the NAND latch. The comparator deck's window is +-64 mV and it stops with an error when a trip lands at an edge.
+     - ``latch_memory`` deck at every corner (row ``cmp_memory``, at most 0.5 mV).
+     - Met: 0.008 mV at every corner, the deck's resolution, in the ``.ci/run`` of revision 84dd2aa (0.65 mV at tt before the change, revision 8bd2ab8).
+   * - S6
+     - The datasheet's comparator offset (13.3 mV) and OTA noise (6.4 nV/rtHz, 140 kHz) came from earlier revisions.
+     - minor
+     - Both were run again on the present circuits by hand.
+     - ``signoff sim benches/crossed.toml cmp --corner tt --samples N`` and ``signoff sim benches/crossed.toml ota_noise --corner tt --samples 0``.
+     - Run by hand. OTA: 6.39 nV/rtHz white and a 1/f corner of 161 kHz on the drawn core's extraction (revision 9296d5b). Latch: 21.8 mV at 3 sigma over 16 samples (revision 5f5c92a), and the first 8 samples move by at most 0.26 mV with the three-stage inverters (revision b2fa62e). Open: both miss their design targets, and the logic bench still takes the offset as 13.3 mV (pending item ``offset_premise``).
 
 The resistor noise of the planned impedance level was about 90 uVrms, not 80. Integrator 1 now peaks at 0.56 of the output, which lifts the passband gain to +4.6 dB and brings the whole channel to 73.8 uVrms at tt.
 

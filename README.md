@@ -24,16 +24,16 @@ If you are placing LAKRO in a receiver, start with the datasheet, `doc/datasheet
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision 7262835 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
+Every figure below comes from the `.ci/run` of revision 84dd2aa from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | -3 dB corner after calibration | 1.987 MHz | 1.998 MHz | 1.972 MHz | 1.90 to 2.10 MHz |
-| Corner over 8 mismatch samples | 1.983 to 1.990 MHz | 1.993 to 2.002 MHz | 1.968 to 1.975 MHz | 1.90 to 2.10 MHz |
+| Corner over 8 mismatch samples | 1.983 to 1.991 MHz | 1.995 to 2.062 MHz | 1.969 to 1.975 MHz | 1.90 to 2.10 MHz |
 | Corner with every resistor scaled by 0.8 and 1.2 | 1.991 and 2.012 MHz |  |  | 1.90 to 2.10 MHz |
 | Corner with vref from 1 kohm | 1.987 MHz, code 12 |  |  | same code as at 100 ohm |
 | Code found (both passes' results) | 12 (47, 47) | 4 (14, 14) | 24 (95, 95) |  |
-| Trip minus ideal code | +0.20 step | -0.27 step | +0.65 step |  |
+| Trip minus ideal code | +0.22 step | -0.27 step | +0.63 step |  |
 | Cycles from reset release to done | 61 | 61 | 61 | 64 max |
 | Attenuation at 10 MHz | 71.3 dB | 71.6 dB | 71.3 dB | 55 dB min |
 | HD3, 500 kHz, 1 Vppd out | -82.3 dBc | -87.3 dBc | -71.0 dBc | -50 dBc max |
@@ -45,8 +45,10 @@ Every figure below comes from the `.ci/run` of revision 7262835 from a fresh clo
 | Bias settling after a supply ramp | 0.31 us | 0.68 us | 0.11 us | 20 us max |
 | Outputs latched after starting at VDD | 0 | 0 | 0 | 0 |
 | Replica OTA settling after cal_en | 4.5 cycles | 4.5 cycles | 5.1 cycles | 16 cycles max |
-| Replica drift, strobe to registering edge | 0.003 mV | 0.002 mV | 0.016 mV | 0.1 mV max |
-| Plate step error, fractional trials (worst of the samples too) | 10.4% | 10.2% | 16.9% | 20% max |
+| Replica drift, strobe to registering edge (worst of the samples too) | 0.004 mV | 0.004 mV | 0.036 mV | 0.1 mV max |
+| Plate step error, fractional trials (worst of the samples too) | 5.2% | 4.5% | 5.6% | 20% max |
+| Plate step error, held replica at codes 0, 12 and 31 | 4.6% | 4.0% | 5.4% | 8% max |
+| Comparator trip after a large previous input, against a small one (schematic) | 0.008 mV | 0.008 mV | 0.008 mV | 0.5 mV max |
 | Replica's lowest output at the strobes | 0.23 V | 0.24 V | 0.20 V |  |
 | Replica output NMOS Vds - Vdsat at the fractional trials | 129 mV | 169 mV | 79 mV |  |
 | Phase line edge (slowest) | 80 ps | 112 ps | 69 ps | 150 ps max |
@@ -62,15 +64,15 @@ Every figure below comes from the `.ci/run` of revision 7262835 from a fresh clo
 | Corner drift with the code from 27 C held at -40 and 85 C (stretch) | 2.94% (2.036 and 1.929 MHz) |  |  | 4% max |
 | Extracted capacitance on integrator 1's virtual ground | 234.7 fF | 234.7 fF | 234.7 fF | above 1 fF (drawn core in use) |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`, on the pending list with its analysis), and a worst |code - needed| of 0.62 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max).
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`, on the pending list with its analysis), and a worst |code - needed| of 0.62 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max). The bench takes that offset as 13.3 mV, the input pair's alone, while the comparator deck now gives 21.8 mV over 16 mismatch samples (pending item `offset_premise`).
 
-In this run every corner and every mismatch sample lands within 3% of 2.0 MHz: the calibrated corner spans 1.968 to 2.002 MHz (-1.6 to +0.1%). That aim is not met in every run, see below. The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.65 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there can still land close to 3% off. The first and fourth mismatch samples at slow_cold, which need codes 3.95 and 3.89, sit at such a boundary. In this run their passes read 14 and 14 and 15 and 13 quarter steps (code 4). In the runs of a0c5c9c and b56a4ae, with the same circuits and logic, the fourth read 15 and 12 and took code 3 (2.057 MHz, +2.9%), and in the run of b56a4ae the first read 13 and 14 and took code 3 (2.061 MHz, +3.1%), because the calibration transient does not repeat bit for bit between runs and the half-step rounding of the sum rounds an odd sum down. The specification's 5% holds in every run. The plate step error reached 16.9% in this run and 17.6% in the run of a0c5c9c, so that row has less margin than the others. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8).
+In this run the calibrated corner spans 1.969 to 2.062 MHz over the corners and mismatch samples (-1.6% to +3.1%), inside the specification's 5%. The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.63 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there lands close to 3% off. Three slow_cold samples (1, 4 and 8) sit at such a boundary and took code 3 (2.062, 2.057 and 2.062 MHz), so the project's 3% aim is missed by up to 0.1%. The same three samples took code 3 in the runs of a6e1d8a and dbf2901 too, so with the extraction in one order and the logic's edges as events the codes no longer change between runs. The mismatch samples of this run are not the same draws as those of the earlier runs, because the comparator gained eight devices and every device after them in the netlist draws another value. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8), and fs_hot_hv at 2.009 MHz in this run.
 
 ![Calibrated response at the three corners](doc/response.png)
 
-The plot is drawn by `doc/plot_response.py` from the cal runs of the same CI run. The datasheet gives the same run's figures as min, typical and max, with the corner against code from the model and the HD3 spectrum.
+The plot is drawn by `doc/plot_response.py` from the cal runs of the CI run of 7262835, whose corners and codes are those of the run of 84dd2aa. The datasheet gives that run's figures as min, typical and max, with the corner against code from the model and the HD3 spectrum.
 
-Items that are not met are listed in `signoff/pending`, which CI prints. Of the specification's rows only `logic_offset` is open (analysis and three attempts in `doc/design_review.rst`, F2). `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction, and the model's figures too. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground (234.7 fF), which the schematic does not have.
+Items that are not met are listed in `signoff/pending`, which CI prints. Of the specification's rows only `logic_offset` is open. It carries the records of its three attempts as `out_of_reach`, because design review F2 shows that no search of this kind meets a half-step bound with any nonzero comparator offset, and it stays printed as unmet with its best figure (2 of 808 cases, 0.508 step). `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction, and the model's figures too. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground (234.7 fF), which the schematic does not have.
 
 ## Model
 
@@ -104,7 +106,31 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (b56a4ae) took 61 minutes of wall time on 8 cores, and the two before it 68 and 73 minutes. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (84dd2aa) took 58 minutes of wall time on 8 cores, see Sign-off time below; the three before it took 61 to 73 minutes. `make times` tabulates the wall time of every bench from the last whole sign-off. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+
+## Sign-off time
+
+The last whole `.ci/run`, of revision 84dd2aa from a fresh clone with an empty HOME, took 58 minutes of wall time on 8 cores: 1.5 minutes to build and test, then the channel's configuration on 7 cores with the crossed-corner and core configurations one after the other on the eighth. The channel's spec check took 45 minutes and its four planted faults 11.7 minutes, and the two small configurations were done after 17 minutes. That misses the budget of 45 minutes (30 minutes is the aim) and takes 12 minutes less than the 70 minutes before. The table gives the wall time of each bench, longest first, from `make times` on the run's folders (`doc/bench_times.py`). A run's wall time includes waiting for the memory it shares with the other runs, so a calibration that takes 6.6 minutes with 8 at once takes less alone.
+
+| Configuration | Check | Bench | Runs | Longest run | Sum of runs |
+|---|---|---|---|---|---|
+| lakro | spec | cal | 30 | 7.7 min (slow_cold_sample_5) | 209.9 min |
+| lakro | spec | hd3 | 3 | 7.4 min (slow_cold) | 20.8 min |
+| lakro | spec | latch_memory | 3 | 6.1 min (fast_hot) | 16.6 min |
+| lakro | spec | plate | 3 | 4.7 min (slow_cold) | 13.5 min |
+| lakro | fault | swapped_plate_taps | 1 | 11.6 min (every corner) | 11.6 min |
+| crossed | spec | stab | 1 | 9.0 min (ss_rc_low) | 9.0 min |
+| crossed | spec | cal | 1 | 7.0 min (fs_hot_hv) | 7.0 min |
+| lakro | spec | drift | 1 | 6.6 min (tt) | 6.6 min |
+| lakro | spec | startup | 3 | 2.2 min (slow_cold) | 6.2 min |
+| lakro | spec | flow | 1 | 5.2 min (tt) | 5.2 min |
+| lakro | spec | stab | 3 | 1.7 min (slow_cold) | 4.3 min |
+| lakro | spec | model | 3 | 1.2 min (slow_cold) | 2.6 min |
+| lakro | fault | leapfrog_segment | 1 | 2.6 min (every corner) | 2.6 min |
+| lakro | spec | drivers | 3 | 0.5 min (slow_cold) | 1.6 min |
+| intcore | spec | core | 3 | 0.6 min (tt) | 1.4 min |
+
+signoff starts the 30 calibrations first, so they fill the cores for about 30 minutes before the other benches begin. The plate bench is the slowest part of the faults stage, because the fault reruns it at every corner with two corners at a time. The next steps that would take time out are a step cap of 500 ps in the calibration transient (37% fewer time points, not taken because power moves by 14 nW against its spread of 9.6 nW), one chop state in the plate bench (both give the same step to 0.01%), and a coarser bisection in the latch memory deck, which resolves 0.008 mV against a 0.5 mV row.
 
 ## Ports
 
@@ -134,20 +160,20 @@ During reset the code is 12, the nominal, so an uncalibrated channel sits near i
 
 ## Calibration transient
 
-The cal bench calibrates the whole channel in one transient with the search logic in d_cosim, and the hd3 and drift benches run the same transient for their code. The logic takes its clock and reset as events from `clock.txt`, which the bench writes into the run folder, and an output bridge makes analog copies of both for the measures. Every logic edge is a breakpoint and the truncation error sets the step through each trial, so the 500 ps cap binds only where the circuit holds. The transient ends 2 ns after the power window closes, 14 periods after done, and it saves only the vectors that the measures read. Its log ends with ngspice's count of time points.
+The cal bench calibrates the whole channel in one transient with the search logic in d_cosim, and the hd3 and drift benches run the same transient for their code. The logic takes its clock and reset as events from `clock.txt`, which the bench writes into the run folder, and an output bridge makes analog copies of both for the measures. Every logic edge is a breakpoint and the truncation error sets the step through each trial, so the 200 ps cap binds only where the circuit holds. The transient is solved by KLU, ends 2 ns after the power window closes (14 periods after done), and saves only the vectors that the measures read. Its log ends with ngspice's count of time points. The response deck that follows keeps ngspice's default solver, because KLU breaks `.noise`.
 
 The measures read the replica where it holds. Each trial is read at its strobe, in the middle of the hold cycle. The plate step of a fractional trial is read against the whole-code trial of the same pass at the same code, as the replica's rise from 1 ns before the integrating edge to the strobe, so it needs neither a reading at the edge nor a fit of the replica's settling.
 
 ### Spread from the time grid
 
-The table gives the nominal figures of the transient at revision a6e1d8a, with the step cap at 200 ps (`signoff sim signoff/lakro.toml cal -j 4`) and at 100 ps (the same revision with only the cap changed, `signoff sim signoff/lakro.toml cal --corner tt,slow_cold,fast_hot --samples 0 -j 3`), on the extracted cores and the schematic of the other blocks. The spread is the largest move over the three corners. Power is given to 1 nW, from the waves.
+The spread of each figure is how far it moves with the time grid alone. It was measured on the transient of revision a6e1d8a, nominal at the three corners, with the step cap at 200 ps (`signoff sim signoff/lakro.toml cal -j 4`) and at 100 ps (the same revision with only the cap changed, `signoff sim signoff/lakro.toml cal --corner tt,slow_cold,fast_hot --samples 0 -j 3`), on the extracted cores and the schematic of the other blocks. The spread is the largest move over the three corners. Power is given to 1 nW, from the waves.
 
 | Figure | tt, 200 ps | tt, 100 ps | slow_cold, 200 ps | slow_cold, 100 ps | fast_hot, 200 ps | fast_hot, 100 ps | Spread |
 |---|---|---|---|---|---|---|---|
 | Code (pass results) | 12 (47, 47) | 12 (47, 47) | 4 (14, 14) | 4 (14, 14) | 24 (95, 95) | 24 (95, 95) | 0 |
 | Cycles to done | 61 | 61 | 61 | 61 | 61 | 61 | 0 |
-| plate_shift_error_pct, as printed | 12.21 | 14.13 | 11.06 | 9.70 | 11.84 | 9.35 | 2.49 |
-| plate_shift_error_pct, read as above | 10.98 | 18.30 | 9.30 | 13.68 | 18.69 | 14.19 | 7.32 |
+| plate_shift_error_pct, read as then | 12.21 | 14.13 | 11.06 | 9.70 | 11.84 | 9.35 | 2.49 |
+| plate_shift_error_pct, read as now | 10.98 | 18.30 | 9.30 | 13.68 | 18.69 | 14.19 | 7.32 |
 | trip_code | 11.959 | 11.973 | 3.686 | 3.703 | 23.938 | 23.903 | 0.035 |
 | rep_margin_mv | 129.28 | 128.98 | 168.54 | 168.59 | 78.48 | 78.58 | 0.30 |
 | rep_low_v | 0.22556 | 0.22546 | 0.23935 | 0.23945 | 0.19854 | 0.19856 | 0.00010 |
@@ -156,7 +182,7 @@ The table gives the nominal figures of the transient at revision a6e1d8a, with t
 | power_mw | 6.766365 | 6.766362 | 4.029492 | 4.029483 | 10.767850 | 10.767860 | 0.0000096 |
 | f3db_mhz and every other .ac figure | 1.98721 | 1.98721 | 1.99751 | 1.99751 | 1.97212 | 1.97212 | 0 |
 
-The grid moved the integration itself. The logic then took its clock through a bridge from a 100 ps ramp, and a bridge reads an analog edge only at the next time point, so one trial's integration differed by up to 63 ps between the two grids and the replica at the strobe by up to 0.8 mV. No second reading of those waves takes that out, and the plate step read as above moved more than the printed figure. With clock and reset as events, the step cap moves almost nothing. The nominal runs of the present transient with the cap at 500 ps (revision ba89a19) and 1 ns (cb85aae, which differs only in the cap) differ from a run with the cap at 200 ps (the same transient, cap changed for the run) by at most:
+The grid moved the integration itself. The logic then took its clock and reset through a bridge from 100 ps ramps, and a bridge reads an analog edge only at the next time point, so one trial's integration differed by up to 63 ps between the two grids and the replica at the strobe by up to 0.8 mV. No second reading of those waves takes that out. With clock and reset as events, the grid moves almost nothing. On the present transient (revisions cb85aae and ba89a19, nominal at the three corners, each cap set for the run), a 500 ps or a 1 ns cap moves each figure against the 200 ps cap by at most:
 
 | Figure | 500 ps | 1 ns |
 |---|---|---|
@@ -168,34 +194,49 @@ The grid moved the integration itself. The logic then took its clock through a b
 | power_mw | 0.000014 | 0.000015 |
 | Time points at slow_cold | 14,188 | 11,650 |
 
-The 200 ps run has 22,602 time points at slow_cold. The 1 ns cap moves plate_settle_mv by more than its spread, and both caps move power by 14 to 15 nW (1.4 ppm) against a spread of 9.6 nW. The bench uses 500 ps.
+The 200 ps cap gives 22,602 time points at slow_cold.
 
-### Before and after
+### Events in place of the clock's bridge
 
-The check covers every run of the bench, 30 in all: the three corners, 8 mismatch samples at each, and rscale 0.8 and 1.2 and vref from 1 kohm at tt. Before are the runs of a6e1d8a above, their waves measured again with the measures of ba89a19. After is `signoff sim signoff/lakro.toml cal -j 5` at ba89a19. The codes and the cycles to done are the same in all 30 runs, and so are the .ac figures, which follow the code. Three pass results differ by a quarter step, all in pass 1: fast_hot sample 1 (105 against 106), fast_hot sample 5 (104 against 103) and tt with rscale 0.8 (80 against 81). In each, one trial's residue lay 0.15 to 0.36 mV apart before and after, on either side of the latch's trip, in a whole-code trial of fast_hot sample 5 and a fractional trial of the other two.
+Clock and reset as events change what the transient computes, so every run of the bench was compared before and after that change alone, with the step cap at 200 ps in both: the three corners and 8 mismatch samples at each, 27 runs. Before are the runs of a6e1d8a, their waves measured again with the present measures. After is revision dbf2901 with the KLU option taken out (`signoff sim signoff/lakro.toml cal -j 4`). The codes, the cycles to done and every .ac figure are the same in all 27 runs. Two pass results differ by a quarter step, both in pass 1 at fast_hot: sample 1 (105 before, 106 after) and sample 5 (104, 103). In each, one trial's residue lay within 0.4 mV of the latch's trip, inside the 0.8 mV by which the old grid moved the replica.
 
 | Figure | Largest move | Spread | Runs beyond the spread |
 |---|---|---|---|
-| plate_shift_error_pct | -13.7 (fast_hot) | 7.32 | 4 of 30 |
-| trip_code, trip_error | -0.12 (fast_hot sample 8) | 0.035 | 2 of 30 |
-| rep_margin_mv | -0.21 (fast_hot sample 7) | 0.30 | 0 of 30 |
-| rep_low_v | -0.00022 (tt sample 7) | 0.00010 | 13 of 30 |
-| strobe_drift_mv | -0.0025 (fast_hot sample 1) | 0.000072 | 2 of 30 |
-| plate_settle_mv | -0.018 (fast_hot sample 5) | 0.00019 | 28 of 30 |
-| power_mw | +0.000020 (fast_hot sample 7) | 0.0000096 | 9 of 30 |
+| plate_shift_error_pct | -13.7 (fast_hot) | 7.32 | 4 of 27 |
+| trip_code | -0.12 (fast_hot sample 8) | 0.035 | 2 of 27 |
+| rep_margin_mv | -0.21 (fast_hot sample 7) | 0.30 | 0 of 27 |
+| rep_low_v | -0.00022 (tt sample 7) | 0.00010 | 11 of 27 |
+| strobe_drift_mv | -0.0025 (fast_hot sample 1) | 0.000072 | 2 of 27 |
+| plate_settle_mv | -0.019 (fast_hot sample 5) | 0.00019 | 25 of 27 |
+| power_mw | +0.000007 (slow_cold sample 2) | 0.0000096 | 0 of 27 |
 
-Judged by the spread of the old transient, the new one does not pass. The moves come from the grid noise that the before runs carry. The step cap alone moves every figure far less (table above), except power, by up to 14 nW. After, the plate step reads 3.8 to 5.6% in every run, against 4.1 to 18.7% before. The move of 0.12 in fast_hot sample 8's trip code comes from its whole-code trial at code 24, which ended 0.23 mV below the threshold before and 4 uV above it after, so the trip is taken from another pair of trials. The plate settling moves by up to 18 uV where a decision changed the plate inputs that followed, and by at most 2.7 uV elsewhere. The whole run took 40 minutes with 5 runs at a time.
+After the change the plate step reads 3.9 to 5.5% in every run, against 4.1 to 18.7% before. The trip of fast_hot sample 8 moved by 0.12 because its whole-code trial at code 24 ended 0.23 mV below the threshold before and 4 uV above it after, so the trip is interpolated from another pair of trials. The plate settling moves by up to 19 uV where a decision changed the plate inputs that followed.
+
+### Cheaper transient
+
+The end at the power window and the shorter list of saved vectors came with the events and are part of the comparison above. KLU was checked over the same 27 runs against the same transient solved by Sparse: after is `signoff sim signoff/lakro.toml cal -j 3` at dbf2901, before is the run of the same revision without KLU above. The codes, pass results, cycles to done and .ac figures are the same in all 27 runs, and every other figure moves by at most a few millionths of its spread:
+
+| Figure | Largest move with KLU | Spread |
+|---|---|---|
+| plate_shift_error_pct | 0.000023 | 7.32 |
+| trip_code | 0.0000009 | 0.035 |
+| rep_margin_mv | 0.0000014 | 0.30 |
+| rep_low_v | 0.00000005 | 0.00010 |
+| strobe_drift_mv | 0.00000015 | 0.000072 |
+| plate_settle_mv | 0.0000028 | 0.00019 |
+| power_mw | 0.0000000014 | 0.0000096 |
+
+A step cap of 500 ps was not taken. It would cut the time points at slow_cold from 22,602 to 14,188, and it keeps every code and moves every other figure well inside its spread, except power, which moves by 14 nW against a spread of 9.6 nW. Over all 30 runs against the transient of a6e1d8a (`signoff sim signoff/lakro.toml cal -j 5` at ba89a19) it also shows the two pass results above and a third in tt with the resistors at 0.8 (80 before, 81 after).
 
 ### Time of one run
 
-Each transient was timed in one nominal slow_cold run (`signoff sim signoff/lakro.toml cal --corner slow_cold --samples 0 -j 1`), the old and the new one started together while other jobs held most of the machine's cores. The wall time runs from the writing of the deck to the writing of its waves.
-
-| Transient | Time points | Wall time |
+| Transient | Time points at slow_cold | Wall time at slow_cold |
 |---|---|---|
-| a6e1d8a, 200 ps cap, to 3.18 us | 28,609 | 792 s |
-| ba89a19, 500 ps cap, to 2.97 us | 14,188 | 395 s |
+| a6e1d8a: bridges, Sparse, 200 ps cap, to 3.18 us | 28,609 | 792 s, started beside ba89a19's run while other jobs held most of the cores |
+| dbf2901 without KLU: events, Sparse, 200 ps cap, to 2.97 us | 22,602 | 494 s, with 8 runs at once |
+| dbf2901: events, KLU, 200 ps cap, to 2.97 us | 22,605 | 396 s, the same 8 runs at once |
 
-An earlier pair of the same runs gave 750 s for a6e1d8a against 448 s for cb85aae (1 ns cap, 11,650 time points).
+Under the same load KLU takes 20% less time than Sparse here. In a shorter test, the first 0.6 us of the slow_cold transient of a6e1d8a run one after the other, it took 82 s against Sparse's 123 s.
 
 ## Drawn integrator core
 
