@@ -80,6 +80,7 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 - **Plate step read from the virtual ground's settling.** The first plate-step measurement took the replica's jump from the moment plate B began to move and read 384% at tt, because the replica still grows by about 3.5% after the integrating edge as its OTA settles. The bench then fitted that growth against the code over each pass's whole-code trials and took it out before comparing the jump.
 - **Clock edges read through a bridge.** The logic took its clock and reset through an adc_bridge from 100 ps analog ramps, and the bridge reads a crossing only at the next time point. Inside the ramp that point moved with the grid, so every logic edge came 1 to 38 ps late, and one trial's integration differed by up to 63 ps between two grids, which moved the replica's output at the strobe by up to 0.8 mV (cal at a6e1d8a, extracted cores, 200 ps against 100 ps step cap at tt, slow_cold and fast_hot). A 1 ps ramp did not cure it, because ngspice at times stepped over the pulse's corners and the edge came 50 ps late. The logic now takes clock and reset as events from a d_source file, and an output bridge makes their analog copies for the measures.
 - **Plate step read at the integrating edge.** The measure read the replica at the clock crossing that ends the integration and carried it to the strobe through a growth fitted over the whole-code trials. Per trial it moved by up to 14 points of percent between a 200 ps and a 100 ps step cap (same run as above). It now reads each fractional trial against the whole-code trial of its pass at the same code, from 1 ns before the edge to the strobe.
+- **Attempt records as text.** `out_of_reach` of `logic_offset` first named its three attempts as sentences, and the sign-off of revision 84dd2aa reported each as a missing file. The records are now files in `doc/attempts/`, which the row names.
 - **Less-than in the control language.** `let early = a < b ? a : b` in the drivers deck read `<` as a redirection and left the vector undefined. The deck uses `lt`.
 - **A low decision below ground.** With the comparator's three-stage output inverters, dec settled at -7 nV at slow_cold, and the comparator decks, which took any negative reading for the -1 that a failed measure leaves, stopped with "no decision read". They now take only a reading below -0.5 V as missing. In the same run the decision-time check at slow_cold counted a crossing of dec at the first strobe, because the operating point had left the NAND latch at 0.81 V, half the supply. It now counts from the second strobe.
 - **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
