@@ -45,6 +45,11 @@ let second_strobe = 4e-9 + 3 * 38.4615e-9
 let read_time = second_strobe + 18e-9
 let stop_time = read_time + 2e-9
 
+* Let the truncation error set the step through each regeneration, and cap it at 200 ps so that the
+* 1 ns fade of the previous input, which is no breakpoint, gets at least five points
+let time_step = 20e-12
+let step_cap = 200e-12
+
 * Read the supply from the circuit, so the deck follows the corner's vdd
 op
 let supply = v(vdd)
@@ -54,29 +59,36 @@ let vdd_level = $supply_value
 
 * Previous inputs: a small one just below the trip, and large ones either side of it as in the first
 * trials of a search
-let small_step = -0.005
-let large_steps = vector(2)
-let large_steps[0] = -0.25
-let large_steps[1] = 0.25
+let previous_steps = vector(3)
+let previous_steps[0] = -0.005
+let previous_steps[1] = -0.25
+let previous_steps[2] = 0.25
 let window = 0.06
-let narrow = 0.002
+let halvings = 12
 let shifts = vector(4)
 
 * Declare the loop's vectors in the constant plot, where they outlive each transient's plot
 let center = 0
 let chop_value = 0
 let chopb_value = 0
+let previous = 0
 let low = 0
 let high = 0
 let middle = 0
 let first = 0
-let large_step = 0
-let trip_small = 0
-let trip_large = 0
 let edge = 0
+let edge_index = 0
+let decided_high = 0
 let bounds_held = 1
 let steps_left = 0
-let side = 0
+let low_small = 0
+let high_small = 0
+let shift = 0
+let wider = 0
+let low_mv = 0
+let high_mv = 0
+let shift_mv = 0
+let case = 0
 let chop_state = 0
 repeat 2
   let center = 0.5 * (1 - 2 * chop_state)
@@ -85,81 +97,60 @@ repeat 2
   alter vchop dc = $&chop_value
   alter vchopb dc = $&chopb_value
 
-  * Find the trip after a small previous input over the whole window
-  let low = center - window
-  let high = center + window
-  repeat 14
-    let middle = (low + high) / 2
-    let first = middle + small_step
-    alter vsecond dc = $&middle
-    alter vfirst dc = $&first
-    tran 20p $&stop_time
-    let dec_end = -1
-    meas tran dec_end find v(dec) at=$&read_time
-    if dec_end < -0.5
-      echo "ERROR: no decision read"
-      quit 1
-    end
-    if dec_end > 0.2 * vdd_level & dec_end < 0.8 * vdd_level
-      echo "ERROR: dec is not a logic level"
-      quit 1
-    end
-    if dec_end > 0.5 * vdd_level
-      let high = middle
-    else
-      let low = middle
-    end
-  end
-  if low < center - window + 1e-4 | high > center + window - 1e-4
-    echo "ERROR: trip outside the bisection window"
-    quit 1
-  end
-  let trip_small = (low + high) / 2
+  let case = 0
+  repeat 3
+    let previous = previous_steps[case]
+    let low = center - window
+    let high = center + window
+    let steps_left = halvings
 
-  let side = 0
-  repeat 2
-    let large_step = large_steps[side]
-
-    * Check the narrow window about that trip after a large previous input, else bisect the whole one
-    let low = trip_small - narrow
-    let high = trip_small + narrow
-    let steps_left = 8
-    let bounds_held = 1
-    let edge = low
-    repeat 2
-      let first = edge + large_step
-      alter vsecond dc = $&edge
-      alter vfirst dc = $&first
-      tran 20p $&stop_time
-      let dec_end = -1
-      meas tran dec_end find v(dec) at=$&read_time
-      if dec_end < -0.5
-        echo "ERROR: no decision read"
-        quit 1
+    * After a large previous input, try the small one's bracket first
+    if case > 0
+      let bounds_held = 1
+      let edge = low_small
+      let edge_index = 0
+      repeat 2
+        let first = edge + previous
+        alter vsecond dc = $&edge
+        alter vfirst dc = $&first
+        tran $&time_step $&stop_time 0 $&step_cap
+        let dec_end = -1
+        meas tran dec_end find v(dec) at=$&read_time
+        if dec_end < -0.5
+          echo "ERROR: no decision read"
+          quit 1
+        end
+        if dec_end > 0.2 * vdd_level & dec_end < 0.8 * vdd_level
+          echo "ERROR: dec is not a logic level"
+          quit 1
+        end
+        let decided_high = 0
+        if dec_end > 0.5 * vdd_level
+          let decided_high = 1
+        end
+        if decided_high <> edge_index
+          let bounds_held = 0
+        end
+        let edge = high_small
+        let edge_index = 1
       end
-      if edge < trip_small & dec_end > 0.5 * vdd_level
-        let bounds_held = 0
+      if bounds_held = 1
+        let low = low_small
+        let high = high_small
+        let steps_left = 0
+      else
+        echo "chop $&chop_state: trip after $&previous V lies outside the bracket after the small input, bisecting the whole window"
       end
-      if edge > trip_small & dec_end < 0.5 * vdd_level
-        let bounds_held = 0
-      end
-      let edge = high
-    end
-    if bounds_held = 0
-      echo "trip after the large input lies over $&narrow V from the other, bisecting the whole window"
-      let low = center - window
-      let high = center + window
-      let steps_left = 14
     end
 
-    * Find the trip after a large previous input
+    * Bisect the trip over the whole window
     while steps_left > 0
       let steps_left = steps_left - 1
       let middle = (low + high) / 2
-      let first = middle + large_step
+      let first = middle + previous
       alter vsecond dc = $&middle
       alter vfirst dc = $&first
-      tran 20p $&stop_time
+      tran $&time_step $&stop_time 0 $&step_cap
       let dec_end = -1
       meas tran dec_end find v(dec) at=$&read_time
       if dec_end < -0.5
@@ -180,10 +171,25 @@ repeat 2
       echo "ERROR: trip outside the bisection window"
       quit 1
     end
-    let trip_large = (low + high) / 2
-    let shifts[2 * chop_state + side] = abs(trip_large - trip_small)
-    echo "chop $&chop_state: trip $&trip_small V after a small input, $&trip_large V after $&large_step V"
-    let side = side + 1
+    let low_mv = (low - center) * 1000
+    let high_mv = (high - center) * 1000
+    echo "chop $&chop_state: trip $&low_mv to $&high_mv mV from $&center V after $&previous V"
+
+    * Take the largest shift that the two brackets allow
+    if case = 0
+      let low_small = low
+      let high_small = high
+    else
+      let shift = high - low_small
+      let wider = high_small - low
+      if wider > shift
+        let shift = wider
+      end
+      let shifts[2 * chop_state + case - 1] = shift
+      let shift_mv = shift * 1000
+      echo "chop $&chop_state: shift at most $&shift_mv mV after $&previous V"
+    end
+    let case = case + 1
   end
   let chop_state = chop_state + 1
 end

@@ -13,10 +13,14 @@ STEPS = (0, 1, 2, 4, 5, 6)
 UNITS = 28
 EDGE = 100e-12
 RESET = 20e-9
-HOLD = 30e-9
-STATE = 30e-9
-# Read window inside each state, as fractions of the state from its start
-WINDOW = (0.57, 0.97)
+STATE = 20e-9
+# Read window inside each state, from its start
+# At slow_cold the slowest plate step (input 6 at code 0) comes within 30 uV of its level 10.6 ns
+# after its edge and within 10 uV after 13.6 ns, and the first level after reset within 1 uV after
+# 5.7 ns. The window opens at 13 ns and closes 1 ns before the next edge, and the step cap gives it
+# at least six points.
+WINDOW = (13e-9, 19e-9)
+STEP_CAP = 1e-9
 SETTLED = 0.01
 
 SELECTS = [f"v(xdut.plate{index})" for index in range(7)]
@@ -43,15 +47,13 @@ def schedule():
             sequence = [fixture.PLATE_VCM]
             for plate in STEPS:
                 sequence += [plate, fixture.PLATE_VCM]
-            for number, plate in enumerate(sequence):
-                length = HOLD if number == 0 else STATE
+            for plate in sequence:
                 levels = fixture.code_levels(code, l_calen=1, l_chop=chop)
                 levels |= {f"l_plate{index}": int(index == plate) for index in range(7)}
                 states.append((time, levels))
                 windows.append({"code": code, "chop": chop, "plate": plate,
-                                "start": time + length - STATE * (1 - WINDOW[0]),
-                                "stop": time + length - STATE * (1 - WINDOW[1])})
-                time += length
+                                "start": time + WINDOW[0], "stop": time + WINDOW[1]})
+                time += STATE
     return states, windows, time
 
 
@@ -77,11 +79,13 @@ def deck(env):
     text = fixture.preamble(env, "LAKRO replica plate step") + fixture.surroundings(env)
     text += sources(env["vdd"], states)
 
-    # Use Gear integration because the trapezoidal rule rings on the replica outputs
+    # Use Gear integration because the trapezoidal rule rings on the replica outputs. KLU takes about
+    # a sixth off Sparse's time here, because most of the time goes into loading the devices.
     text += f""".option method=gear
+.option klu
 .control
 save {' '.join(VECTORS)}
-tran 0.2n {stop:.6g} 0 1n
+tran 0.2n {stop:.6g} 0 {STEP_CAP:g}
 wrdata plate.txt {' '.join(VECTORS)}
 .endc
 .end

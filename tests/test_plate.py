@@ -26,7 +26,7 @@ def step_size(state, gain):
     return gain(selected[0], code) * (selected[0] - 3) / 4 * (THH - THL) / (28 + code)
 
 
-def record(gain=lambda plate, code: 1.0, drift=0.0, points=None, stop=None):
+def record(gain=lambda plate, code: 1.0, drift=0.0, points=None, stop=None, tau=TAU):
     """Driver outputs and replica outputs of a schedule, the replica settling after each state change."""
     states, windows, end = plate.schedule()
     stop = end if stop is None else stop
@@ -39,9 +39,9 @@ def record(gain=lambda plate, code: 1.0, drift=0.0, points=None, stop=None):
     for number, (when, levels) in enumerate(states):
         target = step_size(states[number], gain)
         inside = index == number
-        residue[inside] = target + (value - target) * np.exp(-(time[inside] - when) / TAU)
+        residue[inside] = target + (value - target) * np.exp(-(time[inside] - when) / tau)
         following = starts[number + 1] if number + 1 < len(states) else stop
-        value = target + (value - target) * np.exp(-(following - when) / TAU)
+        value = target + (value - target) * np.exp(-(following - when) / tau)
     residue += 2e-3 + drift * time
 
     def line(name):
@@ -66,8 +66,19 @@ def test_schedule_covers_every_case():
     cases = {(window["code"], window["chop"], window["plate"]) for window in windows}
     assert cases == {(code, chop, plate_input) for code in (0, 12, 31) for chop in (0, 1) for plate_input in range(7)}
     assert len(windows) == 6 * 13
-    assert all(window["stop"] - window["start"] > 10e-9 for window in windows)
-    assert end == pytest.approx(states[-1][0] + plate.STATE)
+    assert end == pytest.approx(6 * (20e-9 + 13 * 20e-9))
+
+
+def test_windows_clear_of_every_edge():
+    print("schedule: each window opens 13 ns after the last edge and closes 1 ns before the next")
+    states, windows, end = plate.schedule()
+    edges = np.array([when for when, _ in states] + [end])
+    for window in windows:
+        assert window["stop"] - window["start"] == pytest.approx(6e-9)
+        last = edges[edges <= window["start"]].max()
+        following = edges[edges > window["start"]].min()
+        assert window["start"] - last == pytest.approx(13e-9)
+        assert following - window["stop"] == pytest.approx(1e-9)
 
 
 def test_sources_step_only_the_moving_lines():
@@ -176,6 +187,13 @@ def test_unsettled_level_fails():
     moving["v(xdut.repp)"] = waves["v(xdut.repp)"] + ramp * (time < window["stop"] + 1e-9)
     with pytest.raises(MeasureError, match="still moves"):
         figure(time, moving, windows)
+
+
+def test_slow_replica_fails():
+    print("plate: a replica settling with 4 ns, not 1 ns, still moves in the windows and fails")
+    assert figure(*record(tau=1.5e-9)) == pytest.approx(0.0, abs=0.05)
+    with pytest.raises(MeasureError, match="still moves"):
+        figure(*record(tau=4e-9))
 
 
 def test_missing_case_fails():
