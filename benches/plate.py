@@ -79,8 +79,8 @@ def deck(env):
     text = fixture.preamble(env, "LAKRO replica plate step") + fixture.surroundings(env)
     text += sources(env["vdd"], states)
 
-    # Use Gear integration because the trapezoidal rule rings on the replica outputs. KLU takes about
-    # a sixth off Sparse's time here, because most of the time goes into loading the devices.
+    # Use Gear integration because the trapezoidal rule rings on the replica outputs, and KLU, which
+    # takes at least a sixth off Sparse's time here
     text += f""".option method=gear
 .option klu
 .control

@@ -190,7 +190,7 @@ def test_unsettled_level_fails():
 
 
 def test_slow_replica_fails():
-    print("plate: a replica settling with 4 ns, not 1 ns, still moves in the windows and fails")
+    print("plate: a replica settling with 1.5 ns reads right, one settling with 4 ns still moves and fails")
     assert figure(*record(tau=1.5e-9)) == pytest.approx(0.0, abs=0.05)
     with pytest.raises(MeasureError, match="still moves"):
         figure(*record(tau=4e-9))

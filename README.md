@@ -134,7 +134,7 @@ signoff starts the 30 calibrations first, so they fill the cores for about 30 mi
 
 Since that run the latch memory deck and the plate bench have been made cheaper, with every case kept. The deck brackets each trip to 0.029 mV (12 halvings of +-60 mV) in place of 0.007 and 0.016 mV, and after a large previous input it first tries the bracket found after the small one, so it runs 32 transients in place of 68. The truncation error sets its step under a 200 ps cap in place of a fixed 20 ps step, which takes a transient at tt from 7,040 time points to about 870. Its figure is now the largest shift that the two brackets allow, so it reads 0.029 mV at tt, slow_cold and fast_hot. At each corner the new bracket after the small input holds the trip that the 0.007 mV bisection found (0.758, 1.198 and 0.494 mV above the threshold). With the comparator's output stage of 6b939da, one inverter a side, the deck reads 0.674 mV at tt (run directly in ngspice), so it still catches the memory that led to the three-stage output.
 
-The plate bench holds each level for 20 ns in place of 30 ns and reads it from 13 to 19 ns, and its transient is solved by KLU. At slow_cold, the slowest corner, the largest plate step (input 6 at code 0) comes within 30 uV of its level 10.6 ns after its edge and within 10 uV after 13.6 ns, and the first level after reset within 1 uV after 5.7 ns (30 ns states, revision 0e0d4f7). The step error moves from 4.570 to 4.578% at tt, from 4.023 to 4.035% at slow_cold and from 5.350 to 5.354% at fast_hot, and no single case moves by more than 0.02 percentage points. The settle check reads at most 5.1 uV against its limit of 44 uV (slow_cold). With the planted fault `swapped_plate_taps` the bench reads 99.9% at tt and fails its row. Most of the bench's time goes into the first nanosecond after each of its 84 edges, where the truncation error holds the step near 10 ps. The shorter levels therefore take out 8% of the time points but only 3% of the Newton iterations (38,755 before and 37,460 after at slow_cold, from ngspice's rusage on the bench's deck), and most of the gain comes from KLU.
+The plate bench holds each level for 20 ns in place of 30 ns and reads it from 13 to 19 ns, and its transient is solved by KLU. At slow_cold, the slowest corner, the largest plate step (input 6 at code 0) comes within 30 uV of its level 10.6 ns after its edge and within 10 uV after 13.6 ns, and the first level after reset within 1 uV after 5.7 ns (30 ns states, revision 0e0d4f7). The step error moves from 4.570 to 4.578% at tt, from 4.023 to 4.035% at slow_cold and from 5.350 to 5.354% at fast_hot, and no single case moves by more than 0.02 percentage points. The settle check reads at most 5.1 uV against its limit of 44 uV (slow_cold). With the planted fault `swapped_plate_taps` the bench reads 99.90 to 99.93% at tt, slow_cold and fast_hot and fails its row. Most of the bench's time goes into the first nanosecond after each of its 84 edges, where the truncation error holds the step near 10 ps. The shorter levels therefore take out 8% of the time points but only 3% of the Newton iterations (38,755 before and 37,460 after at slow_cold, from ngspice's rusage on the bench's deck), and most of the gain comes from KLU.
 
 The other figures above and the times below come from `signoff sim signoff/lakro.toml BENCH --corner CORNER --samples 0 -j 1`, before at revision 0e0d4f7 and after at 03de563, with the comparator and ladder from the schematic in the deck and the integrator cores from their extraction in the plate bench. Each timed run had the 8 cores to itself unless the table names other simulations beside it. One and the same run of the plate bench took between 132 and 205 s over four repeats, so its times are given as ranges.
 
