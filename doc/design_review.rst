@@ -114,7 +114,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - ``layout/extract_merged.py`` merges parallel fingers of Magic's extraction (429 devices become 52) and keeps every capacitance.
      - CI's wall time, recorded in the README. Extracted cal and hd3 at slow_cold timed alone first (5.5 and 5.8 min).
-     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision 84dd2aa took 58 minutes on 8 cores with the model, drift, flow, plate and latch memory benches and four planted faults (70.5 minutes at 6294c60, 51 minutes at fea4e7d), over the 30-minute aim and inside the 120-minute limit (S3).
+     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision 22c14b5 took 36.7 minutes on 8 cores with the model, drift, flow, plate and latch memory benches and four planted faults (58 minutes at 84dd2aa, 70.5 minutes at 6294c60, 51 minutes at fea4e7d), inside the 120-minute limit and still over the 30-minute aim (S3).
    * - R9
      - The channel benches include ``lakro_intcore.spice`` beside the extracted netlist, ngspice keeps the first definition, and a change of order would simulate the schematic under a figure that claims the layout.
      - minor
@@ -178,21 +178,21 @@ The plan was reviewed against the specification before the design started, and a
    * - S3
      - The whole ``.ci/run`` took 61 to 75 minutes on 8 cores against the 30-minute aim. The 30 calibration transients took about 80% of the CPU, each 28,500 time points, the benches ran two ngspice processes beside signoff's own, the crossed-corner configuration ran alone on one or two cores before the channel's, and the tap-swap fault reran three whole calibrations.
      - major
-     - The calibration transient ends at its power window, saves only what its measures read and is solved by KLU, and its edges are breakpoints of the logic. Every bench runs its decks one at a time, the small configurations run on one core beside the channel's, and the fault is aimed at a short plate-step bench (S4).
+     - The calibration transient ends at its power window, saves only what its measures read and is solved by KLU, and its edges are breakpoints of the logic. Every bench runs its decks one at a time, the channel's configuration runs on every core with the small configurations on one more process beside it, and the fault is aimed at a short plate-step bench (S4) whose levels last only as long as the replica needs to settle. The latch memory deck brackets each trip to 0.029 mV in place of 0.008 mV.
      - The wall time of the whole ``.ci/run`` and the table of bench times in the README, and the table of every calibration figure before and after each change.
-     - Open: the whole ``.ci/run`` of revision 84dd2aa took 58 minutes on 8 cores (70.5 minutes before), over the budget of 45 minutes. One slow_cold calibration has 22,605 time points against 28,609 and takes about half the time. Every calibration figure before and after each change is tabled in the README.
+     - Met: the whole ``.ci/run`` of revision 22c14b5 took 36.7 minutes on 8 cores (58 minutes at 84dd2aa, 70.5 minutes at 6294c60), within the budget of 45 minutes and over the 30-minute aim. The channel's spec check took 31.2 minutes and its faults 4.2 minutes. One slow_cold calibration has 22,605 time points against 28,609 and takes about half the time. Every calibration figure before and after each change is tabled in the README, with the step caps and truncation tolerance that were tried and not taken.
    * - S4
      - The tap-swap fault needed three whole calibrations, because only the calibration transient read the plate step.
      - minor
      - A plate bench holds the replica with R_rep steered away and steps plate B through every input at codes 0, 12 and 31, against (k - 3)/4 of the threshold over 28 + code. The drawn core's capacitance across each bank takes about 4% of the step (5% with the capacitors low).
      - Row ``plate_step`` (at most 8%), and the fault ``swapped_plate_taps`` moved onto it.
-     - Met: 4.6%, 4.0% and 5.4% at tt, slow_cold and fast_hot (``.ci/run`` of revision 84dd2aa), and 99.9% at every corner with the fault planted.
+     - Met: 4.6%, 4.0% and 5.4% at tt, slow_cold and fast_hot (``.ci/run`` of revision 22c14b5, with levels of 20 ns, the same to 0.02 points of percent as with the 30 ns levels of 84dd2aa), and 99.9% at every corner with the fault planted.
    * - S5
      - The comparator's trip moved with its previous decision. After a strobe that left dec high the trip moved 0.65 mV at tt (0.05 code step). outp and outn rise together to about 0.9 V before they split, where the output inverters switch, and the NAND latch behind them loads them according to the decision it holds, which kicks back into the regenerating nodes. A failure in the comparator deck's sample 2 at tt that was first read as memory came from the deck itself, whose bisection window of +-20 mV did not reach that sample's trip.
      - minor
      - Three inverters a side between the latch and the NAND latch. The comparator deck's window is +-64 mV and it stops with an error when a trip lands at an edge.
      - ``latch_memory`` deck at every corner (row ``cmp_memory``, at most 0.5 mV).
-     - Met: 0.008 mV at every corner, the deck's resolution, in the ``.ci/run`` of revision 84dd2aa (0.65 mV at tt before the change, revision 8bd2ab8).
+     - Met: 0.029 mV at every corner, the widest shift that the deck's bisection allows, in the ``.ci/run`` of revision 22c14b5 (0.008 mV with the finer bisection in the run of 84dd2aa, and 0.65 mV at tt before the change, revision 8bd2ab8).
    * - S6
      - The datasheet's comparator offset (13.3 mV) and OTA noise (6.4 nV/rtHz, 140 kHz) came from earlier revisions.
      - minor

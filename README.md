@@ -24,7 +24,7 @@ If you are placing LAKRO in a receiver, start with the datasheet, `doc/datasheet
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision 84dd2aa from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
+Every figure below comes from the `.ci/run` of revision 22c14b5 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ Every figure below comes from the `.ci/run` of revision 84dd2aa from a fresh clo
 | Replica drift, strobe to registering edge (worst of the samples too) | 0.004 mV | 0.004 mV | 0.036 mV | 0.1 mV max |
 | Plate step error, fractional trials (worst of the samples too) | 5.2% | 4.5% | 5.6% | 20% max |
 | Plate step error, held replica at codes 0, 12 and 31 | 4.6% | 4.0% | 5.4% | 8% max |
-| Comparator trip after a large previous input, against a small one (schematic) | 0.008 mV | 0.008 mV | 0.008 mV | 0.5 mV max |
+| Comparator trip after a large previous input, against a small one, as the widest shift that the bisection allows (schematic) | 0.029 mV | 0.029 mV | 0.029 mV | 0.5 mV max |
 | Replica's lowest output at the strobes | 0.23 V | 0.24 V | 0.20 V |  |
 | Replica output NMOS Vds - Vdsat at the fractional trials | 129 mV | 169 mV | 79 mV |  |
 | Phase line edge (slowest) | 80 ps | 112 ps | 69 ps | 150 ps max |
@@ -106,33 +106,41 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (84dd2aa) took 58 minutes of wall time on 8 cores, see Sign-off time below; the three before it took 61 to 73 minutes. `make times` tabulates the wall time of every bench from the last whole sign-off. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (22c14b5) took 37 minutes of wall time on 8 cores, see Sign-off time below; the four before it took 58 to 73 minutes. `make times` tabulates the wall time of every bench from the last whole sign-off. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Sign-off time
 
-The last whole `.ci/run`, of revision 84dd2aa from a fresh clone with an empty HOME, took 58 minutes of wall time on 8 cores: 1.5 minutes to build and test, then the channel's configuration on 7 cores with the crossed-corner and core configurations one after the other on the eighth. The channel's spec check took 45 minutes and its four planted faults 11.7 minutes, and the two small configurations were done after 17 minutes. That misses the budget of 45 minutes (30 minutes is the aim) and takes 12 minutes less than the 70 minutes before. The table gives the wall time of each bench, longest first, from `make times` on the run's folders (`doc/bench_times.py`). A run's wall time includes waiting for the memory it shares with the other runs, so a calibration that takes 6.6 minutes with 8 at once takes less alone.
+The last whole `.ci/run`, of revision 22c14b5 from a fresh clone with an empty HOME, took 36.7 minutes of wall time on 8 cores (2,201 s), within the budget of 45 minutes and over the aim of 30. Building and testing took 1.5 minutes. The channel's configuration then ran on all 8 cores, its spec check in 31.2 minutes and its four planted faults in 4.2 minutes, while the crossed-corner and core configurations ran one after the other on one more process beside it and were done 12 minutes after the start. The run before, of 84dd2aa, took 58 minutes with the channel on 7 cores, the old latch memory deck and plate bench, and its faults stage took 11.7 minutes. Every figure of the two runs is the same, except those of the two benches that changed (below). The table gives the wall time of each bench of the run of 22c14b5, longest first, from `make times` on the run's folders (`doc/bench_times.py`). A run's wall time includes waiting for the memory it shares with the other runs, so a calibration that takes 6.5 minutes with 8 at once takes less alone.
 
 | Configuration | Check | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|---|
-| lakro | spec | cal | 30 | 7.7 min (slow_cold_sample_5) | 209.9 min |
-| lakro | spec | hd3 | 3 | 7.4 min (slow_cold) | 20.8 min |
-| lakro | spec | latch_memory | 3 | 6.1 min (fast_hot) | 16.6 min |
-| lakro | spec | plate | 3 | 4.7 min (slow_cold) | 13.5 min |
-| lakro | fault | swapped_plate_taps | 1 | 11.6 min (every corner) | 11.6 min |
-| crossed | spec | stab | 1 | 9.0 min (ss_rc_low) | 9.0 min |
-| crossed | spec | cal | 1 | 7.0 min (fs_hot_hv) | 7.0 min |
-| lakro | spec | drift | 1 | 6.6 min (tt) | 6.6 min |
-| lakro | spec | startup | 3 | 2.2 min (slow_cold) | 6.2 min |
-| lakro | spec | flow | 1 | 5.2 min (tt) | 5.2 min |
-| lakro | spec | stab | 3 | 1.7 min (slow_cold) | 4.3 min |
-| lakro | spec | model | 3 | 1.2 min (slow_cold) | 2.6 min |
-| lakro | fault | leapfrog_segment | 1 | 2.6 min (every corner) | 2.6 min |
-| lakro | spec | drivers | 3 | 0.5 min (slow_cold) | 1.6 min |
-| intcore | spec | core | 3 | 0.6 min (tt) | 1.4 min |
+| lakro | spec | cal | 30 | 7.3 min (slow_cold) | 194.2 min |
+| lakro | spec | hd3 | 3 | 6.3 min (tt) | 18.3 min |
+| crossed | spec | stab | 1 | 9.5 min (ss_rc_low) | 9.5 min |
+| crossed | spec | cal | 1 | 7.1 min (fs_hot_hv) | 7.1 min |
+| lakro | spec | plate | 3 | 2.4 min (slow_cold) | 6.9 min |
+| lakro | spec | startup | 3 | 1.9 min (slow_cold) | 5.4 min |
+| lakro | spec | drift | 1 | 4.2 min (tt) | 4.2 min |
+| lakro | fault | swapped_plate_taps | 1 | 4.2 min (every corner) | 4.2 min |
+| lakro | spec | flow | 1 | 3.1 min (tt) | 3.1 min |
+| lakro | spec | stab | 3 | 1.1 min (slow_cold) | 2.9 min |
+| lakro | spec | model | 3 | 0.7 min (slow_cold) | 1.6 min |
+| intcore | spec | core | 3 | 0.5 min (slow_cold) | 1.0 min |
+| lakro | spec | drivers | 3 | 0.4 min (fast_hot) | 1.0 min |
+| lakro | fault | leapfrog_segment | 1 | 1.0 min (every corner) | 1.0 min |
+| lakro | spec | latch_memory | 3 | 0.2 min (slow_cold) | 0.7 min |
+| intcore | layout | drc | 2 | 0.4 min (magic_drc) | 0.7 min |
+| lakro | fault | early_external_code | 1 | 0.3 min (every corner) | 0.3 min |
+| intcore | fault | bank_code_line | 1 | 0.3 min (every corner) | 0.3 min |
+| lakro | fault | chopped_plate_sign | 1 | 0.3 min (every corner) | 0.3 min |
+| lakro | spec | logic | 1 | 0.3 min (tt) | 0.3 min |
+| intcore | fault | nulling_resistor_shorted | 1 | 0.3 min (every corner) | 0.3 min |
 
-signoff starts the 30 calibrations first, so they fill the cores for about 30 minutes before the other benches begin. The plate bench is the slowest part of the faults stage, because the fault reruns it at every corner with two corners at a time. The next steps that would take time out are a step cap of 500 ps in the calibration transient (37% fewer time points, not taken because power moves by 14 nW against its spread of 9.6 nW) and one chop state in the plate bench (both give the same step to 0.01%).
+The crossed-corner configuration runs on one core, and signoff writes a run's command file while the run ahead of it is still going, so the time of its stab run includes the 7.1 minutes of its cal run, and the stab run itself took 2.4 minutes. Its whole spec check took 9.6 minutes.
 
-Since that run the latch memory deck and the plate bench have been made cheaper, with every case kept. The deck brackets each trip to 0.029 mV (12 halvings of +-60 mV) in place of 0.007 and 0.016 mV, and after a large previous input it first tries the bracket found after the small one, so it runs 32 transients in place of 68. The truncation error sets its step under a 200 ps cap in place of a fixed 20 ps step, which takes a transient at tt from 7,040 time points to about 870. Its figure is now the largest shift that the two brackets allow, so it reads 0.029 mV at tt, slow_cold and fast_hot. At each corner the new bracket after the small input holds the trip that the 0.007 mV bisection found (0.758, 1.198 and 0.494 mV above the threshold). With the comparator's output stage of 6b939da, one inverter a side, the deck reads 0.674 mV at tt (run directly in ngspice), so it still catches the memory that led to the three-stage output.
+signoff starts the benches in the order of the rows that read them, the locked rows first, so the 30 calibrations fill the cores for the first 26 minutes of the spec check. The calibration of `vref_source` comes first among the project's own rows, so that it starts before the short benches and does not end the spec check alone. Each planted fault runs its rows on one core with the corners one after another, and the four faults run at once, so the faults stage lasts as long as the plate bench at three corners. The 30 calibrations take 81% of the summed run time of the channel's spec check. A step cap above 200 ps or ngspice's default truncation tolerance would take a sixth to over a third of the time points out of each, but each moves a figure beyond its spread (see Calibration transient). Before this run, the longest single run, hd3 at slow_cold, was timed at 337 s of wall time beside one other simulation (`signoff sim signoff/lakro.toml hd3 --corner slow_cold --samples 0 -j 1`, revision 0e0d4f7, -87.3 dBc).
+
+Since the run of 84dd2aa the latch memory deck and the plate bench have been made cheaper, with every case kept. The deck brackets each trip to 0.029 mV (12 halvings of +-60 mV) in place of 0.007 and 0.016 mV, and after a large previous input it first tries the bracket found after the small one, so it runs 32 transients in place of 68. The truncation error sets its step under a 200 ps cap in place of a fixed 20 ps step, which takes a transient at tt from 7,040 time points to about 870. Its figure is now the largest shift that the two brackets allow, so it reads 0.029 mV at tt, slow_cold and fast_hot. At each corner the new bracket after the small input holds the trip that the 0.007 mV bisection found (0.758, 1.198 and 0.494 mV above the threshold). With the comparator's output stage of 6b939da, one inverter a side, the deck reads 0.674 mV at tt (run directly in ngspice), so it still catches the memory that led to the three-stage output.
 
 The plate bench holds each level for 20 ns in place of 30 ns and reads it from 13 to 19 ns, and its transient is solved by KLU. At slow_cold, the slowest corner, the largest plate step (input 6 at code 0) comes within 30 uV of its level 10.6 ns after its edge and within 10 uV after 13.6 ns, and the first level after reset within 1 uV after 5.7 ns (30 ns states, revision 0e0d4f7). The step error moves from 4.570 to 4.578% at tt, from 4.023 to 4.035% at slow_cold and from 5.350 to 5.354% at fast_hot, and no single case moves by more than 0.02 percentage points. The settle check reads at most 5.1 uV against its limit of 44 uV (slow_cold). With the planted fault `swapped_plate_taps` the bench reads 99.90 to 99.93% at tt, slow_cold and fast_hot and fails its row. Most of the bench's time goes into the first nanosecond after each of its 84 edges, where the truncation error holds the step near 10 ps. The shorter levels therefore take out 8% of the time points but only 3% of the Newton iterations (38,755 before and 37,460 after at slow_cold, from ngspice's rusage on the bench's deck), and most of the gain comes from KLU.
 
@@ -240,6 +248,17 @@ The end at the power window and the shorter list of saved vectors came with the 
 | power_mw | 0.0000000014 | 0.0000096 |
 
 A step cap of 500 ps was not taken. It would cut the time points at slow_cold from 22,602 to 14,188, and it keeps every code and moves every other figure well inside its spread, except power, which moves by 14 nW against a spread of 9.6 nW. Over all 30 runs against the transient of a6e1d8a (`signoff sim signoff/lakro.toml cal -j 5` at ba89a19) it also shows the two pass results above and a third in tt with the resistors at 0.8 (80 before, 81 after).
+
+Three smaller changes were tried on revision 0e0d4f7, each alone, at slow_cold and fast_hot without mismatch (`signoff sim signoff/lakro.toml cal --corner C --samples 0 -j 1`), against the same runs of the `.ci/run` of 84dd2aa, whose calibration bench is the same. None was taken. Each kept the code and both pass results.
+
+| Change | Accepted time points, slow_cold | Figure that fails | Its move | Spread |
+|---|---|---|---|---|
+| None (200 ps cap) | 22,863 |  |  |  |
+| Step cap 300 ps | 18,274 | power_mw, fast_hot | 12.4 nW | 9.6 nW |
+| Step cap 400 ps | 15,790 | power_mw, fast_hot | 14.4 nW | 9.6 nW |
+| `set xtrtol=7`, which keeps ngspice's default truncation tolerance in place of the 1 that XSPICE devices impose | 18,855 | plate_settle_mv, slow_cold | 0.0014 mV | 0.00019 mV |
+
+The power window opens while the supply current still decays after the replica OTA is switched off (at tt it falls from 3.7246 to 3.7238 mA across the window). With a 400 ps cap the current at fast_hot stays about 6 nA above that of the 200 ps cap through the whole window, so the move comes from the state that the search leaves behind, and no other reading of the same window takes it out.
 
 ### Time of one run
 
