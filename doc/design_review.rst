@@ -198,7 +198,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - Both were run again on the present circuits by hand.
      - ``signoff sim benches/crossed.toml cmp --corner tt --samples N`` and ``signoff sim benches/crossed.toml ota_noise --corner tt --samples 0``.
-     - Run by hand. OTA: 6.39 nV/rtHz white and a 1/f corner of 161 kHz on the drawn core's extraction (revision 9296d5b). Latch: 21.8 mV at 3 sigma over 16 samples (revision 5f5c92a), and the first 8 samples move by at most 0.26 mV with the three-stage inverters (revision b2fa62e). Open: both miss their design targets, and the logic bench still takes the offset as 13.3 mV (pending item ``offset_premise``).
+     - Run by hand. OTA: 6.39 nV/rtHz white and a 1/f corner of 161 kHz on the drawn core's extraction (revision 9296d5b). Latch: 21.7 mV at 3 sigma over 16 samples with the three-stage inverters (revision 6ca8b4b), against 21.8 mV with one stage (revision 5f5c92a). Open: both miss their design targets, and the logic bench still takes the offset as 13.3 mV (pending item ``offset_premise``).
 
 The resistor noise of the planned impedance level was about 90 uVrms, not 80. Integrator 1 now peaks at 0.56 of the output, which lifts the passband gain to +4.6 dB and brings the whole channel to 73.8 uVrms at tt.
 

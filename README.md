@@ -64,7 +64,7 @@ Every figure below comes from the `.ci/run` of revision 22c14b5 from a fresh clo
 | Corner drift with the code from 27 C held at -40 and 85 C (stretch) | 2.94% (2.036 and 1.929 MHz) |  |  | 4% max |
 | Extracted capacitance on integrator 1's virtual ground | 234.7 fF | 234.7 fF | 234.7 fF | above 1 fF (drawn core in use) |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`, on the pending list with its analysis), and a worst |code - needed| of 0.62 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max). The bench takes that offset as 13.3 mV, the input pair's alone, while the comparator deck now gives 21.8 mV over 16 mismatch samples (pending item `offset_premise`).
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power figure includes the 60 uW drawn from vref. At fast_hot the channel draws 10.8 mW, because the bias current follows 1/R. The logic bench has no analog corner and runs once: 207 RC cases with no failed check, 2 of 808 offset cases more than half a step off (row `logic_offset`, on the pending list with its analysis), and a worst |code - needed| of 0.62 step with the latch's 3 sigma offsets of either sign (row `logic_worst_step`, 0.81 max). The bench takes that offset as 13.3 mV, the input pair's alone, while the comparator deck now gives 21.7 mV over 16 mismatch samples (revision 6ca8b4b, pending item `offset_premise`).
 
 In this run the calibrated corner spans 1.969 to 2.062 MHz over the corners and mismatch samples (-1.6% to +3.1%), inside the specification's 5%. The replica and the filter still drift apart by about 0.9 code step from slow_cold to fast_hot (the trip minus the ideal code is -0.27 step at slow_cold and +0.63 at fast_hot). A code step is 3.1% of the corner at slow_cold, so a part whose needed code lies near a half step there lands close to 3% off. Three slow_cold samples (1, 4 and 8) sit at such a boundary and took code 3 (2.062, 2.057 and 2.062 MHz), so the project's 3% aim is missed by up to 0.1%. The same three samples took code 3 in the runs of a6e1d8a and dbf2901 too, so with the extraction in one order and the logic's edges as events the codes no longer change between runs. The mismatch samples of this run are not the same draws as those of the earlier runs, because the comparator gained eight devices and every device after them in the netlist draws another value. The crossed corners land between 1.981 and 2.021 MHz (`doc/crossed_corners.md`, revision a873ed8), and fs_hot_hv at 2.009 MHz in this run.
 
