@@ -138,7 +138,7 @@ The last whole `.ci/run`, of revision 22c14b5 from a fresh clone with an empty H
 
 The crossed-corner configuration runs on one core, and signoff writes a run's command file while the run ahead of it is still going, so the time of its stab run includes the 7.1 minutes of its cal run, and the stab run itself took 2.4 minutes. Its whole spec check took 9.6 minutes.
 
-signoff starts the benches in the order of the rows that read them, the locked rows first, so the 30 calibrations fill the cores for the first 26 minutes of the spec check. The calibration of `vref_source` comes first among the project's own rows, so that it starts before the short benches and does not end the spec check alone. Each planted fault runs its rows on one core with the corners one after another, and the four faults run at once, so the faults stage lasts as long as the plate bench at three corners. The 30 calibrations take 81% of the summed run time of the channel's spec check. A step cap above 200 ps or ngspice's default truncation tolerance would take a sixth to over a third of the time points out of each, but each moves a figure beyond its spread (see Calibration transient). Before this run, the longest single run, hd3 at slow_cold, was timed at 337 s of wall time beside one other simulation (`signoff sim signoff/lakro.toml hd3 --corner slow_cold --samples 0 -j 1`, revision 0e0d4f7, -87.3 dBc).
+signoff starts the benches in the order of the rows that read them, the locked rows first, so the 30 calibrations fill the cores for the first 26 minutes of the spec check. The calibration of `vref_source` comes first among the project's own rows, so that it starts before the short benches and does not end the spec check alone. Each planted fault runs its rows on one core with the corners one after another, and the four faults run at once, so the faults stage lasts as long as the plate bench at three corners. The 30 calibrations take 81% of the summed run time of the channel's spec check. A step cap above 200 ps or ngspice's default truncation tolerance would take a sixth to over a third of the time points out of each, but each moves a figure beyond its spread (see Calibration transient). Before this run, the longest single run, hd3 at slow_cold, was timed at 337 s of wall time beside one other simulation (`signoff sim signoff/lakro.toml hd3 --corner slow_cold --samples 0 -j 1`, revision 0e0d4f7, -87.3 dBc on the extracted cores and the schematic of the other blocks).
 
 Since the run of 84dd2aa the latch memory deck and the plate bench have been made cheaper, with every case kept. The deck brackets each trip to 0.029 mV (12 halvings of +-60 mV) in place of 0.007 and 0.016 mV, and after a large previous input it first tries the bracket found after the small one, so it runs 32 transients in place of 68. The truncation error sets its step under a 200 ps cap in place of a fixed 20 ps step, which takes a transient at tt from 7,040 time points to about 870. Its figure is now the largest shift that the two brackets allow, so it reads 0.029 mV at tt, slow_cold and fast_hot. At each corner the new bracket after the small input holds the trip that the 0.007 mV bisection found (0.758, 1.198 and 0.494 mV above the threshold). With the comparator's output stage of 6b939da, one inverter a side, the deck reads 0.674 mV at tt (run directly in ngspice), so it still catches the memory that led to the three-stage output.
 
@@ -249,7 +249,7 @@ The end at the power window and the shorter list of saved vectors came with the 
 
 A step cap of 500 ps was not taken. It would cut the time points at slow_cold from 22,602 to 14,188, and it keeps every code and moves every other figure well inside its spread, except power, which moves by 14 nW against a spread of 9.6 nW. Over all 30 runs against the transient of a6e1d8a (`signoff sim signoff/lakro.toml cal -j 5` at ba89a19) it also shows the two pass results above and a third in tt with the resistors at 0.8 (80 before, 81 after).
 
-Three smaller changes were tried on revision 0e0d4f7, each alone, at slow_cold and fast_hot without mismatch (`signoff sim signoff/lakro.toml cal --corner C --samples 0 -j 1`), against the same runs of the `.ci/run` of 84dd2aa, whose calibration bench is the same. None was taken. Each kept the code and both pass results.
+Three smaller changes were tried on revision 0e0d4f7, each alone, at slow_cold and fast_hot without mismatch (`signoff sim signoff/lakro.toml cal --corner C --samples 0 -j 1`, extracted cores and the schematic of the other blocks), against the same runs of the `.ci/run` of 84dd2aa, whose calibration bench is the same. None was taken. Each kept the code and both pass results.
 
 | Change | Accepted time points, slow_cold | Figure that fails | Its move | Spread |
 |---|---|---|---|---|
