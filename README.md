@@ -106,7 +106,7 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (22c14b5) took 37 minutes of wall time on 8 cores, see Sign-off time below; the four before it took 58 to 73 minutes. `make times` tabulates the wall time of every bench from the last whole sign-off. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (0033c07) took 45.1 minutes of wall time on 8 cores, and the one before it, on the same benches at 22c14b5, 36.7 minutes, see Sign-off time below; the four before those took 58 to 73 minutes. `make times` tabulates the wall time of every bench from the last whole sign-off. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Sign-off time
 
@@ -135,6 +135,8 @@ The last whole `.ci/run`, of revision 22c14b5 from a fresh clone with an empty H
 | lakro | fault | chopped_plate_sign | 1 | 0.3 min (every corner) | 0.3 min |
 | lakro | spec | logic | 1 | 0.3 min (tt) | 0.3 min |
 | intcore | fault | nulling_resistor_shorted | 1 | 0.3 min (every corner) | 0.3 min |
+
+The last `.ci/run`, of revision 0033c07 from a fresh clone with an empty HOME, ran the same benches and took 45.1 minutes (2,706 s), 6 s over the budget. Its spec check took 37.7 minutes and its faults 6.0 minutes, and every figure was the same as in the run of 22c14b5 to every printed digit. Every run took longer than in that run, the calibrations 212 minutes in sum against 194 and drift 7.6 minutes against 4.2, so the machine ran slower, and the budget of 45 minutes has no margin against that.
 
 The crossed-corner configuration runs on one core, and signoff writes a run's command file while the run ahead of it is still going, so the time of its stab run includes the 7.1 minutes of its cal run, and the stab run itself took 2.4 minutes. Its whole spec check took 9.6 minutes.
 
