@@ -114,7 +114,7 @@ The plan was reviewed against the specification before the design started, and a
      - minor
      - ``layout/extract_merged.py`` merges parallel fingers of Magic's extraction (429 devices become 52) and keeps every capacitance.
      - CI's wall time, recorded in the README. Extracted cal and hd3 at slow_cold timed alone first (5.5 and 5.8 min).
-     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision 22c14b5 took 36.7 minutes (45.1 minutes on the same benches at 0033c07) on 8 cores with the model, drift, flow, plate and latch memory benches and four planted faults (58 minutes at 84dd2aa, 70.5 minutes at 6294c60, 51 minutes at fea4e7d), inside the 120-minute limit and still over the 30-minute aim (S3).
+     - Open: the merged extraction is in use, and the whole ``.ci/run`` of revision 7f5fa64 took 44.0 minutes on 8 cores (36.7 to 45.1 minutes in three other runs of the same benches) with the model, drift, flow, plate and latch memory benches and four planted faults (58 minutes at 84dd2aa, 70.5 minutes at 6294c60, 51 minutes at fea4e7d), inside the 120-minute limit and still over the 30-minute aim (S3).
    * - R9
      - The channel benches include ``lakro_intcore.spice`` beside the extracted netlist, ngspice keeps the first definition, and a change of order would simulate the schematic under a figure that claims the layout.
      - minor
@@ -180,7 +180,7 @@ The plan was reviewed against the specification before the design started, and a
      - major
      - The calibration transient ends at its power window, saves only what its measures read and is solved by KLU, and its edges are breakpoints of the logic. Every bench runs its decks one at a time, the channel's configuration runs on every core with the small configurations on one more process beside it, and the fault is aimed at a short plate-step bench (S4) whose levels last only as long as the replica needs to settle. The latch memory deck brackets each trip to 0.029 mV in place of 0.008 mV.
      - The wall time of the whole ``.ci/run`` and the table of bench times in the README, and the table of every calibration figure before and after each change.
-     - Open: the whole ``.ci/run`` of revision 22c14b5 took 36.7 minutes on 8 cores (58 minutes at 84dd2aa, 70.5 minutes at 6294c60), within the budget of 45 minutes and over the 30-minute aim, and the same benches took 45.1 minutes in the run of 0033c07, when every run was slower. The channel's spec check took 31.2 minutes and its faults 4.2 minutes. One slow_cold calibration has 22,605 time points against 28,609 and takes about half the time. Every calibration figure before and after each change is tabled in the README, with the step caps and truncation tolerance that were tried and not taken.
+     - Met for the 45-minute budget in the last run: the whole ``.ci/run`` of revision 7f5fa64 took 44.0 minutes on 8 cores, with its spec check in 36.1 minutes and its faults in 6.3 minutes. The same benches took 36.7 minutes at 22c14b5, 40.3 minutes in the CI machine's run of 7f5fa64 and 45.1 minutes at 0033c07, 6 s over the budget, with every figure the same, so identical runs differ by up to a fifth and the budget has little margin. The 30-minute aim is not reached (58 minutes at 84dd2aa, 70.5 minutes at 6294c60). One slow_cold calibration has 22,605 time points against 28,609 and takes about half the time. Every calibration figure before and after each change is tabled in the README, with the step caps and truncation tolerance that were tried and not taken.
    * - S4
      - The tap-swap fault needed three whole calibrations, because only the calibration transient read the plate step.
      - minor

@@ -24,7 +24,7 @@ If you are placing LAKRO in a receiver, start with the datasheet, `doc/datasheet
 
 ## Results
 
-Every figure below comes from the `.ci/run` of revision 22c14b5 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
+Every figure below comes from the `.ci/run` of revision 22c14b5 from a fresh clone with an empty HOME, which ran `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, with only the pending rows open), `signoff/intcore.toml` (SIGNOFF PASS) and `signoff/crossed.toml` (SIGNOFF PASS). The `.ci/run` of 7f5fa64 gave every one of them the same to every printed digit. The channel figures are simulated in ngspice with the kit's models, on the extracted layout of all five integrator cores (Magic's extraction with parallel fingers merged, every capacitance kept) and on the schematic of the other blocks (input pole bank, resistors, comparator, ladder, bias and drivers). The whole channel calibrates in each run, with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the flow rows from the search logic routed by OpenROAD.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
@@ -106,41 +106,50 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (0033c07) took 45.1 minutes of wall time on 8 cores, and the one before it, on the same benches at 22c14b5, 36.7 minutes, see Sign-off time below; the four before those took 58 to 73 minutes. `make times` tabulates the wall time of every bench from the last whole sign-off. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
+`make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. After a whole `signoff run`, `make plots` draws the datasheet's plots from its run folders and `.venv/bin/python doc/characteristics.py` writes the datasheet's table from them and from `make iip3`. The last `.ci/run` (7f5fa64) took 44.0 minutes of wall time on 8 cores, and the same benches took 36.7 to 45.1 minutes in three other runs, see Sign-off time below; the four runs before those benches took 58 to 73 minutes. `make times` tabulates the wall time of every bench from the last whole sign-off. `make crossed` runs each block's shortest bench at the eight crossed corners (14 minutes on 8 cores at revision 015fe1e) and is not part of CI.
 
 ## Sign-off time
 
-The last whole `.ci/run`, of revision 22c14b5 from a fresh clone with an empty HOME, took 36.7 minutes of wall time on 8 cores (2,201 s), within the budget of 45 minutes and over the aim of 30. Building and testing took 1.5 minutes. The channel's configuration then ran on all 8 cores, its spec check in 31.2 minutes and its four planted faults in 4.2 minutes, while the crossed-corner and core configurations ran one after the other on one more process beside it and were done 12 minutes after the start. The run before, of 84dd2aa, took 58 minutes with the channel on 7 cores, the old latch memory deck and plate bench, and its faults stage took 11.7 minutes. Every figure of the two runs is the same, except those of the two benches that changed (below). The table gives the wall time of each bench of the run of 22c14b5, longest first, from `make times` on the run's folders (`doc/bench_times.py`). A run's wall time includes waiting for the memory it shares with the other runs, so a calibration that takes 6.5 minutes with 8 at once takes less alone.
+The last whole `.ci/run`, of revision 7f5fa64 from a fresh clone with an empty HOME, took 44.0 minutes of wall time on 8 cores (2,642 s), within the budget of 45 minutes and over the aim of 30. Building and testing took 1.7 minutes. The channel's configuration then ran on all 8 cores, its spec check in 36.1 minutes and its four planted faults in 6.3 minutes, while the crossed-corner and core configurations ran one after the other on one more process beside it and were done 13 minutes after the start. The table gives the wall time of each bench of that run, longest first, from `make times` on the run's folders (`doc/bench_times.py`). A run's wall time includes waiting for the memory it shares with the other runs, so a calibration that takes 7 minutes with 8 at once takes less alone.
 
 | Configuration | Check | Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|---|
-| lakro | spec | cal | 30 | 7.3 min (slow_cold) | 194.2 min |
-| lakro | spec | hd3 | 3 | 6.3 min (tt) | 18.3 min |
-| crossed | spec | stab | 1 | 9.5 min (ss_rc_low) | 9.5 min |
-| crossed | spec | cal | 1 | 7.1 min (fs_hot_hv) | 7.1 min |
-| lakro | spec | plate | 3 | 2.4 min (slow_cold) | 6.9 min |
-| lakro | spec | startup | 3 | 1.9 min (slow_cold) | 5.4 min |
-| lakro | spec | drift | 1 | 4.2 min (tt) | 4.2 min |
-| lakro | fault | swapped_plate_taps | 1 | 4.2 min (every corner) | 4.2 min |
-| lakro | spec | flow | 1 | 3.1 min (tt) | 3.1 min |
-| lakro | spec | stab | 3 | 1.1 min (slow_cold) | 2.9 min |
-| lakro | spec | model | 3 | 0.7 min (slow_cold) | 1.6 min |
-| intcore | spec | core | 3 | 0.5 min (slow_cold) | 1.0 min |
-| lakro | spec | drivers | 3 | 0.4 min (fast_hot) | 1.0 min |
-| lakro | fault | leapfrog_segment | 1 | 1.0 min (every corner) | 1.0 min |
-| lakro | spec | latch_memory | 3 | 0.2 min (slow_cold) | 0.7 min |
-| intcore | layout | drc | 2 | 0.4 min (magic_drc) | 0.7 min |
-| lakro | fault | early_external_code | 1 | 0.3 min (every corner) | 0.3 min |
-| intcore | fault | bank_code_line | 1 | 0.3 min (every corner) | 0.3 min |
-| lakro | fault | chopped_plate_sign | 1 | 0.3 min (every corner) | 0.3 min |
-| lakro | spec | logic | 1 | 0.3 min (tt) | 0.3 min |
-| intcore | fault | nulling_resistor_shorted | 1 | 0.3 min (every corner) | 0.3 min |
+| lakro | spec | cal | 30 | 7.6 min (slow_cold) | 208.7 min |
+| lakro | spec | hd3 | 3 | 8.3 min (slow_cold) | 23.6 min |
+| lakro | spec | plate | 3 | 3.6 min (slow_cold) | 10.3 min |
+| crossed | spec | cal | 1 | 10.0 min (fs_hot_hv) | 10.0 min |
+| lakro | spec | startup | 3 | 2.5 min (slow_cold) | 7.1 min |
+| lakro | spec | drift | 1 | 6.4 min (tt) | 6.4 min |
+| lakro | fault | swapped_plate_taps | 1 | 6.2 min (every corner) | 6.2 min |
+| lakro | spec | flow | 1 | 5.0 min (tt) | 5.0 min |
+| lakro | spec | stab | 3 | 1.5 min (slow_cold) | 3.8 min |
+| crossed | spec | stab | 1 | 2.3 min (ss_rc_low) | 2.3 min |
+| lakro | spec | model | 3 | 1.0 min (slow_cold) | 2.2 min |
+| lakro | fault | leapfrog_segment | 1 | 1.5 min (every corner) | 1.5 min |
+| lakro | spec | drivers | 3 | 0.5 min (fast_hot) | 1.3 min |
+| intcore | spec | core | 3 | 0.5 min (tt) | 1.1 min |
+| lakro | spec | latch_memory | 3 | 0.3 min (slow_cold) | 1.0 min |
+| intcore | layout | drc | 2 | 0.4 min (main) | 0.5 min |
+| lakro | fault | early_external_code | 1 | 0.5 min (every corner) | 0.5 min |
+| lakro | fault | chopped_plate_sign | 1 | 0.5 min (every corner) | 0.5 min |
+| lakro | spec | logic | 1 | 0.4 min (tt) | 0.4 min |
+| intcore | fault | nulling_resistor_shorted | 1 | 0.4 min (every corner) | 0.4 min |
+| intcore | fault | bank_code_line | 1 | 0.2 min (every corner) | 0.2 min |
 
-The last `.ci/run`, of revision 0033c07 from a fresh clone with an empty HOME, ran the same benches and took 45.1 minutes (2,706 s), 6 s over the budget. Its spec check took 37.7 minutes and its faults 6.0 minutes, and every figure was the same as in the run of 22c14b5 to every printed digit. Every run took longer than in that run, the calibrations 212 minutes in sum against 194 and drift 7.6 minutes against 4.2, so the machine ran slower, and the budget of 45 minutes has no margin against that.
+The same benches ran four times from a fresh clone with an empty HOME, and every figure was the same in the three runs of this machine to every printed digit.
 
-The crossed-corner configuration runs on one core, and signoff writes a run's command file while the run ahead of it is still going, so the time of its stab run includes the 7.1 minutes of its cal run, and the stab run itself took 2.4 minutes. Its whole spec check took 9.6 minutes.
+| Revision | Wall time | Spec check | Faults |
+|---|---|---|---|
+| 22c14b5 | 36.7 min (2,201 s) | 31.2 min | 4.2 min |
+| 0033c07 | 45.1 min (2,706 s) | 37.7 min | 6.0 min |
+| 7f5fa64, on the CI machine | 40.3 min (2,420 s) | | |
+| 7f5fa64 | 44.0 min (2,642 s) | 36.1 min | 6.3 min |
 
-signoff starts the benches in the order of the rows that read them, the locked rows first, so the 30 calibrations fill the cores for the first 26 minutes of the spec check. The calibration of `vref_source` comes first among the project's own rows, so that it starts before the short benches and does not end the spec check alone. Each planted fault runs its rows on one core with the corners one after another, and the four faults run at once, so the faults stage lasts as long as the plate bench at three corners. The 30 calibrations take 81% of the summed run time of the channel's spec check. A step cap above 200 ps or ngspice's default truncation tolerance would take a sixth to over a third of the time points out of each, but each moves a figure beyond its spread (see Calibration transient). Before this run, the longest single run, hd3 at slow_cold, was timed at 337 s of wall time beside one other simulation (`signoff sim signoff/lakro.toml hd3 --corner slow_cold --samples 0 -j 1`, revision 0e0d4f7, -87.3 dBc on the extracted cores and the schematic of the other blocks).
+Identical runs differ by up to a fifth in wall time, so the budget of 45 minutes has little margin. The channel's spec check is bound by the CPU, because its runs add up to about 270 minutes on 8 cores, and the calibrations are three quarters of that. The run of 84dd2aa, before the latch memory deck and the plate bench were made cheaper, took 58 minutes with the channel on 7 cores, and its faults stage took 11.7 minutes.
+
+The crossed-corner configuration runs on one core, and signoff writes the command files of both its runs when its spec check starts, so the second run's time includes the first. In the run of 7f5fa64 the stab run came first and took 2.3 minutes, so the cal run itself took 7.7 minutes of the 10.0 that the table gives. Its whole spec check took 10.0 minutes.
+
+signoff starts the benches in the order of the rows that read them, the locked rows first, so in the run of 7f5fa64 the first 29 calibrations filled the cores for the first 28 minutes of the spec check. The calibration of `vref_source` comes first among the project's own rows, so that it starts before the short benches, and it ended the spec check half a minute after drift, with three to five cores idle for the last 5 minutes. Each planted fault runs its rows on one core with the corners one after another, and the four faults run at once, so the faults stage lasts as long as the plate bench at three corners. The 30 calibrations took 77% of the summed run time of the channel's spec check (209 of 270 minutes). A step cap above 200 ps or ngspice's default truncation tolerance would take a sixth to over a third of the time points out of each, but each moves a figure beyond its spread (see Calibration transient). Before this run, the longest single run, hd3 at slow_cold, was timed at 337 s of wall time beside one other simulation (`signoff sim signoff/lakro.toml hd3 --corner slow_cold --samples 0 -j 1`, revision 0e0d4f7, -87.3 dBc on the extracted cores and the schematic of the other blocks).
 
 Since the run of 84dd2aa the latch memory deck and the plate bench have been made cheaper, with every case kept. The deck brackets each trip to 0.029 mV (12 halvings of +-60 mV) in place of 0.007 and 0.016 mV, and after a large previous input it first tries the bracket found after the small one, so it runs 32 transients in place of 68. The truncation error sets its step under a 200 ps cap in place of a fixed 20 ps step, which takes a transient at tt from 7,040 time points to about 870. Its figure is now the largest shift that the two brackets allow, so it reads 0.029 mV at tt, slow_cold and fast_hot. At each corner the new bracket after the small input holds the trip that the 0.007 mV bisection found (0.758, 1.198 and 0.494 mV above the threshold). With the comparator's output stage of 6b939da, one inverter a side, the deck reads 0.674 mV at tt (run directly in ngspice), so it still catches the memory that led to the three-stage output.
 
