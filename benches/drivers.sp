@@ -9,7 +9,7 @@ rlogic lsrc l 100
 
 xdut l l l l l l l l l l l l l l l l l rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb
 + d0 d1 d2 d3 d4 plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b
-+ plate6b vdd 0 lakro_drivers
++ plate6b l gsm gsmb vdd 0 lakro_drivers
 
 * phase line loads
 crep_rst rep_rst 0 60f

@@ -147,7 +147,12 @@ def preamble(env, title):
     return "\n".join(line for line in lines if line) + "\n"
 
 
-def surroundings(env, drive="quiet"):
+def mode_source(vdd, gsm=False):
+    """Static level on the mode pin, high for the GSM bandwidth."""
+    return f"vgsm gsm 0 {vdd if gsm else 0}"
+
+
+def surroundings(env, drive="quiet", gsm=False):
     """Supply, reference, driver and load around the channel; drive is quiet, ac, or a tone source."""
     vdd = env["vdd"]
     lines = [
@@ -170,6 +175,8 @@ def surroundings(env, drive="quiet"):
         "cloadp outp 0 1p",
         "cloadn outn 0 1p",
         "rload outp outn 50k noisy=0",
+        "* Mode pin",
+        mode_source(vdd, gsm),
         "* Channel",
         f"xdut {top_ports()} lakro_top",
     ]
@@ -178,7 +185,7 @@ def surroundings(env, drive="quiet"):
 
 def top_ports():
     """Nodes of lakro_top in its port order, the supply's return at ground."""
-    return "vdd 0 inp inn outp outn vref vcm " + " ".join(LOGIC_LINES) + " dec"
+    return "vdd 0 inp inn outp outn vref vcm " + " ".join(LOGIC_LINES) + " dec gsm"
 
 
 def held_logic(vdd, levels):

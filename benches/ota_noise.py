@@ -36,7 +36,7 @@ vvcm vcm 0 {VCM:.6g}
 * Bias from the channel's generator, filter line 1
 vcalen cal_en 0 0
 vcalenb cal_enb 0 {env['vdd']}
-xbias ib1 vdd vdd vdd vdd cal_en cal_enb vdd 0 lakro_bias
+xbias ib1 vdd vdd vdd vdd cal_en cal_enb 0 vdd vdd 0 lakro_bias
 
 * Core, drains joined to the outputs as in every integrator
 xcore vinp vinn voutp voutn voutp voutn d0 d1 d2 d3 d4 vcm ib1 vdd 0 lakro_intcore

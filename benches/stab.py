@@ -75,6 +75,7 @@ def deck(label, parent, path, header, netlist, folder):
              "* Output load", "rloadp outp outl 25k", "rloadn outn outl 25k", "vout outl 0 {5*1.2/12}",
              "cloadp outp 0 1p", "cloadn outn 0 1p", "", "* Logic held at DC"]
     lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in LOGIC.items()]
+    lines += ["", "* Mode pin", "vgsm gsm 0 0"]
     tail = fixture.core_device(netlist, "xota.xmt", "tail", "ibias", "sky130_fd_pr__pfet_01v8_lvt")
     mos = f"@m.{path}.{TARGETS_BY_LABEL[label]}.{tail}.msky130_fd_pr__pfet_01v8_lvt"
     vectors = f"v({path}.prb_drvp) v({path}.prb_drvn) v.{path}.vprbp#branch v.{path}.vprbn#branch"

@@ -115,6 +115,7 @@ def deck(run, header, netlist, vdd):
             lines.append(f"v{name} {name} 0 {ramp(vdd, 100e-12, rise + CAL_DELAY)}")
         else:
             lines.append(f"v{name} {name} 0 {ramp(vdd, rise) if level else 0}")
+    lines += ["", "* Mode pin", fixture.mode_source(vdd)]
     ports = fixture.top_ports()
     lines += ["", f"xdut {ports} lakro_top", ""]
 

@@ -1,6 +1,6 @@
 * LAKRO bias
 
-.subckt lakro_bias ib1 ib2 ib3 ib4 ibr cal_en cal_enb vdd vss
+.subckt lakro_bias ib1 ib2 ib3 ib4 ibr cal_en cal_enb gsm gsmb vdd vss
 
 * beta multiplier core
 xmp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=4 nf=4 ad=9.57 as=9.57 pd=68.3 ps=68.3 $ gm/ID 8, L 4 for output resistance

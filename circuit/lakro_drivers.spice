@@ -63,7 +63,7 @@ xp2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595
 .subckt lakro_drivers l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4
 + l_plate0 l_plate1 l_plate2 l_plate3 l_plate4 l_plate5 l_plate6
 + rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4
-+ plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b plate6b vdd vss
++ plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b plate6b l_gsm gsm gsmb vdd vss
 
 * phase lines
 xrep_rst l_rst rep_rst rep_rstb vdd vss lakro_drivers_pair
@@ -106,5 +106,8 @@ xplate3 l_plate3 plate3 plate3b vdd vss lakro_drivers_select
 xplate4 l_plate4 plate4 plate4b vdd vss lakro_drivers_select
 xplate5 l_plate5 plate5 plate5b vdd vss lakro_drivers_select
 xplate6 l_plate6 plate6 plate6b vdd vss lakro_drivers_select
+
+* mode lines, static
+xgsm l_gsm gsm gsmb vdd vss lakro_drivers_pair drive=2 $ every mode switch gate, about 0.2 pF a line
 
 .ends lakro_drivers

@@ -1,6 +1,6 @@
 * LAKRO input pole
 
-.subckt lakro_inpole inp inn polep polen d0 d1 d2 d3 d4 vss
+.subckt lakro_inpole inp inn polep polen d0 d1 d2 d3 d4 gsm gsmb vdd vss
 
 * Pole resistor, 2.5 units plus the 100 ohm driver
 xrpp1 inp rpp vss lakro_r2

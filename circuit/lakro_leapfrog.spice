@@ -1,6 +1,6 @@
 * LAKRO fourth-order leapfrog
 
-.subckt lakro_leapfrog inp inn outp outn d0 d1 d2 d3 d4 vcm ib1 ib2 ib3 ib4 vdd vss
+.subckt lakro_leapfrog inp inn outp outn d0 d1 d2 d3 d4 vcm ib1 ib2 ib3 ib4 gsm gsmb vdd vss
 
 * Integrators
 xint1 vinp1 vinn1 voutp1 voutn1 voutp1 voutn1 d0 d1 d2 d3 d4 vcm ib1 vdd vss lakro_intcore

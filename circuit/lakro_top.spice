@@ -1,11 +1,11 @@
 * LAKRO channel
 
 .subckt lakro_top vdd vss inp inn outp outn vref vcm l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4
-+ l_plate0 l_plate1 l_plate2 l_plate3 l_plate4 l_plate5 l_plate6 dec
++ l_plate0 l_plate1 l_plate2 l_plate3 l_plate4 l_plate5 l_plate6 dec gsm
 
 * Signal path
-xpole inp inn polep polen d0 d1 d2 d3 d4 vss lakro_inpole
-xlf polep polen outp outn d0 d1 d2 d3 d4 vcm ib1 ib2 ib3 ib4 vdd vss lakro_leapfrog
+xpole inp inn polep polen d0 d1 d2 d3 d4 mode modeb vdd vss lakro_inpole
+xlf polep polen outp outn d0 d1 d2 d3 d4 vcm ib1 ib2 ib3 ib4 mode modeb vdd vss lakro_leapfrog
 
 * Tuning loop
 xlad vref vcm thh thl plus1 plus2 plus3 minus1 minus2 minus3 vss lakro_ladder
@@ -14,10 +14,10 @@ xrep thh thl vcm plus1 plus2 plus3 minus1 minus2 minus3 rep_rst rep_rstb rep_int
 xcmp repp repn thh thl chop chopb strobe strobeb dec vdd vss lakro_cmp
 
 * Bias and phase drivers
-xbias ib1 ib2 ib3 ib4 ibr cal_en cal_enb vdd vss lakro_bias
+xbias ib1 ib2 ib3 ib4 ibr cal_en cal_enb mode modeb vdd vss lakro_bias
 xdrv l_rst l_int l_chop l_strobe l_calen l_c0 l_c1 l_c2 l_c3 l_c4 l_plate0 l_plate1 l_plate2 l_plate3 l_plate4 l_plate5 l_plate6
 + rep_rst rep_rstb rep_int rep_intb chop chopb strobe strobeb cal_en cal_enb d0 d1 d2 d3 d4
-+ plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b plate6b vdd vss lakro_drivers
++ plate0 plate1 plate2 plate3 plate4 plate5 plate6 plate0b plate1b plate2b plate3b plate4b plate5b plate6b gsm mode modeb vdd vss lakro_drivers
 
 * Wire loads, code lines and VCM about 2 mm across every bank
 cwd0 d0 vss 200f
@@ -26,6 +26,10 @@ cwd2 d2 vss 200f
 cwd3 d3 vss 200f
 cwd4 d4 vss 200f
 cwvcm vcm vss 200f
+
+* Wire loads, mode lines about 2 mm to every mode switch
+cwmode mode vss 200f
+cwmodeb modeb vss 200f
 
 * Wire loads, bias lines about 1 mm
 cwib1 ib1 vss 100f
