@@ -61,8 +61,7 @@ xreset_xn xn strobeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 * Output inverters, three a side
 * outp and outn rise together to about 0.9 V before they split, which is where the first inverters
 * switch. Two more stages keep the NAND latch, whose load on its inputs follows the decision it holds,
-* from kicking back into the latch at that moment. With one stage the trip moved 0.65 mV after a
-* decision high.
+* from kicking back into the latch at that moment.
 xset_n set_first outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_p set_first outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclear_n clear_first outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

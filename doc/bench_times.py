@@ -43,6 +43,11 @@ def main():
         total = sum(seconds for _, seconds in items)
         print(f"| {name} | {group} | {bench} | {len(items)} | {longest[1] / 60:.1f} min ({longest[0]}) | {total / 60:.1f} min |")
 
+    # Sum every run, the time that one core would take
+    count = sum(len(items) for items in rows.values())
+    total = sum(seconds for items in rows.values() for _, seconds in items)
+    print(f"| every configuration | | every bench | {count} | | {total / 60:.1f} min |")
+
 
 if __name__ == "__main__":
     main()

@@ -107,7 +107,7 @@ The table gives the least, the typical (tt) and the largest figure over the thre
 | Search logic hold slack | routed, slow and fast, 5% derate |  | 0.094 |  | ns | routed | CI |
 <!-- end of characteristics -->
 
-Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power includes the 60 uW drawn from vref. The bias current follows 1/R, so the channel draws the most at fast_hot. Some mismatch samples at slow_cold need a code near 3.9 and sit at a rounding boundary, because at slow_cold the replica reads about a quarter step below the filter's need. In the `.ci/run` of revision 84dd2aa, whose calibration transient repeats from run to run and whose comparator has the three-stage output inverters, three of them found code 3, and the corner over the mismatch samples spans 1.969 to 2.062 MHz (+3.1% at most). The table above is still that of run CI (7262835), because `make iip3`, which the table also reads, was not run again. The other figures of the run of 84dd2aa agree with it to the digits shown (extracted cores, schematic elsewhere), and the plate step of the calibration now reads 3.8 to 5.6% with its present measure (same run, extracted cores). The comparator's trip moves by 0.008 mV at most after a large previous decision, at every corner (row `cmp_memory`, same run, comparator schematic). In the `.ci/run` of revision 22c14b5, whose deck brackets each trip more coarsely, the row reads 0.029 mV on the comparator schematic, the widest shift that its bisection allows, and every other figure of that run is the same as in the run of 84dd2aa. The drift row holds the code found at 27 C (tt) and changes only the temperature. The corner then follows res_high_po's temperature coefficient, because the kit's cap_mim_m3_1 has none. The IIP3 figures use each tone's differential rms amplitude at inp and inn, with the third-order product at 200 kHz referred to the input through the passband gain. The model's IIP3 comes from the input pair's third-order coefficient alone, measured with the first stage's outputs held.
+Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power includes the 60 uW drawn from vref. The bias current follows 1/R, so the channel draws the most at fast_hot. At slow_cold the replica reads a little below the filter's need, so a part whose needed code lies just under a whole code (near 3.9) can take the code below and sit up to about 3% above 2.0 MHz, still inside the 5% window. The drift row holds the code found at 27 C and changes only the temperature, so the corner then follows res_high_po's temperature coefficient (the kit's cap_mim_m3_1 has none). The IIP3 figures use each tone's differential rms amplitude at inp and inn, with the third-order product at 200 kHz referred to the input through the passband gain. The model's IIP3 comes from the input pair's third-order coefficient alone, measured with the first stage's outputs held.
 
 ## Typical performance curves
 
