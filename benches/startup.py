@@ -21,7 +21,8 @@ SETTLE_WINDOW = 20e-6
 CAL_DELAY = 14e-6
 CAL_WINDOW = 3e-6
 LATCH_HOLD = 2e-6
-LATCH_WINDOW = 10e-6
+# Recovery window of each mode, the GSM integrators being twenty times slower at a quarter current
+LATCH_WINDOW = {"latch": 10e-6, "latch_gsm": 40e-6}
 
 # Filtering state at code 12 (01100) with the replica in reset
 LOGIC = fixture.code_levels(12, l_rst=1)
@@ -115,11 +116,12 @@ def deck(run, header, netlist, vdd):
             lines.append(f"v{name} {name} 0 {ramp(vdd, 100e-12, rise + CAL_DELAY)}")
         else:
             lines.append(f"v{name} {name} 0 {ramp(vdd, rise) if level else 0}")
-    lines += ["", "* Mode pin", fixture.mode_source(vdd)]
+    gsm_level = ramp(vdd, rise) if run == "latch_gsm" else 0
+    lines += ["", "* Mode pin", f"vgsm gsm 0 {gsm_level}"]
     ports = fixture.top_ports()
     lines += ["", f"xdut {ports} lakro_top", ""]
 
-    if run == "latch":
+    if run in LATCH_WINDOW:
         # Hold every leapfrog output at vdd and every virtual ground at 1.6 V through the ramp,
         # then let go once the bias is up, so the OTAs start from the latched state fully biased.
         release = rise + LATCH_HOLD
@@ -132,7 +134,7 @@ def deck(run, header, netlist, vdd):
         for k, node in enumerate(GROUNDS):
             lines.append(f"sgnd{k} ground {node} hold 0 force")
         lines.append("")
-        stop = release + LATCH_WINDOW
+        stop = release + LATCH_WINDOW[run]
         saves = ["v(vcm)"] + [f"v({node})" for node in OUTPUTS]
     elif run == "fast":
         stop = rise + CAL_DELAY + CAL_WINDOW
@@ -201,19 +203,20 @@ def replica_figures(folder, count):
             "rep_settle_cycles": max(by_output, by_line) / CLOCK, "rep_ibias_ua": diode[-1] * 1e6}
 
 
-def latch_figures(folder, count):
-    time, columns = load(folder, "latch", count)
+def latch_figures(folder, run, count):
+    time, columns = load(folder, run, count)
     release = FAST_RAMP + LATCH_HOLD
+    window = LATCH_WINDOW[run]
     vcm = columns[0]
-    late = time >= release + LATCH_WINDOW - 50e-9
+    late = time >= release + window - 50e-9
     latched, recover = 0, 0.0
     for node, value in zip(OUTPUTS, columns[1:]):
         if np.any(np.abs(value[late] - vcm[late]) > 0.02):
             latched += 1
-            print(f"startup: {node} ends at {value[-1]:.3f} V against vcm {vcm[-1]:.3f} V", flush=True)
+            print(f"startup: {run}: {node} ends at {value[-1]:.3f} V against vcm {vcm[-1]:.3f} V", flush=True)
             continue
         recover = max(recover, band_time(time, value - vcm, release, 0.02, 0.0))
-    return {"latched_outputs": latched, "recover_us": recover * 1e6 if latched == 0 else LATCH_WINDOW * 1e6,
+    return {"latched_outputs": latched, "recover_us": recover * 1e6 if latched == 0 else window * 1e6,
             "vcm_v": float(vcm[-1])}
 
 
@@ -221,7 +224,7 @@ def main():
     header, netlist, folder = fixture.signoff_paths()
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     vdd = supply_level(header)
-    runs = ["fast", "slow", "latch"]
+    runs = ["fast", "slow", "latch", "latch_gsm"]
     counts = {}
     for run in runs:
         text, saves = deck(run, header, netlist, vdd)
@@ -241,7 +244,9 @@ def main():
     figures["settle_us"] = max(figures["settle_fast_us"], figures["settle_slow_us"])
     figures["core_vg_ff"] = fixture.drawn_core_ff(netlist)
     figures |= replica_figures(folder, counts["fast"])
-    figures |= latch_figures(folder, counts["latch"])
+    figures |= latch_figures(folder, "latch", counts["latch"])
+    gsm = latch_figures(folder, "latch_gsm", counts["latch_gsm"])
+    figures |= {"latched_outputs_gsm": gsm["latched_outputs"], "recover_gsm_us": gsm["recover_us"], "vcm_gsm_v": gsm["vcm_v"]}
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

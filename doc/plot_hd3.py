@@ -16,11 +16,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 from fixture import BenchError  # noqa: E402
 from plotting import PlotError, checked, guarded, netlist_kind, save  # noqa: E402
-from hd3 import MEASURED_PERIODS, TONE  # noqa: E402
+from hd3 import MEASURED_PERIODS, TONES  # noqa: E402
 from measure import MeasureError, hd3_dbc, read_columns  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "lakro" / "spec" / "hd3" / "tt"
 POINTS_PER_PERIOD = 64
+TONE = TONES["wcdma"]
 FLOOR_DB = -160
 
 
@@ -45,7 +46,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "hd3_spectrum.png")
     arguments = parser.parse_args()
 
-    data = read_columns(checked(arguments.run / "tone.txt", "hd3"), 2)
+    data = read_columns(checked(arguments.run / "tone_wcdma.txt", "hd3"), 2)
     time, out = data[:, 0], data[:, 1]
     kind = netlist_kind(arguments.run, "hd3")
     frequency, level = spectrum_dbc(time, out)
