@@ -101,7 +101,7 @@ def core_deck(env, title, code=NOMINAL_CODE, drains="voutp voutn"):
              "vcal cal_en 0 0", f"vcalb cal_enb 0 {vdd}",
              "xbias ib vdd vdd vdd ibr cal_en cal_enb 0 vdd vdd 0 lakro_bias", "", "* Code lines"]
     lines += [f"vd{bit} d{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
-    lines += ["", "* Core", f"xcore vinp vinn voutp voutn {drains} d0 d1 d2 d3 d4 vcm ib vdd 0 lakro_intcore", ""]
+    lines += ["", "* Core", f"xcore vinp vinn voutp voutn {drains} d0 d1 d2 d3 d4 vcm ib 0 vdd vdd 0 lakro_intcore", ""]
     return "\n".join(lines) + "\n"
 
 

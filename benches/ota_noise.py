@@ -39,7 +39,7 @@ vcalenb cal_enb 0 {env['vdd']}
 xbias ib1 vdd vdd vdd vdd cal_en cal_enb 0 vdd vdd 0 lakro_bias
 
 * Core, drains joined to the outputs as in every integrator
-xcore vinp vinn voutp voutn voutp voutn d0 d1 d2 d3 d4 vcm ib1 vdd 0 lakro_intcore
+xcore vinp vinn voutp voutn voutp voutn d0 d1 d2 d3 d4 vcm ib1 0 vdd vdd 0 lakro_intcore
 
 * Loop closed at DC only
 lloopp voutn vinp 1e9

@@ -16,16 +16,63 @@ xmsi pg su ng vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * reference diode for the outputs
 xmp3 nm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33 l=4 nf=4 ad=9.57 as=9.57 pd=68.3 ps=68.3 $ copy of xmp1
-xmn3 nm nm vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ gm/ID 8, L 4 for matching
+xmn3a nm nm sn3a vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ gm/ID 8, L 4, fingers of the output lines
+xmn3b nm nm sn3b vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmn3c nm nm sn3c vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmn3d nm nm sn3d vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmsn3a sn3a vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same source drop as the output fingers
+xmsn3b sn3b vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn3c sn3c vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsn3d sn3d vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * filter OTA lines
-xmo1 ib1 nm vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ 1:1 with xmn3
-xmo2 ib2 nm vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ 1:1 with xmn3
-xmo3 ib3 nm vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ 1:1 with xmn3
-xmo4 ib4 nm vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ 1:1 with xmn3
+* Four equal fingers a line, each on its own source switch, three of them off in GSM so the
+* filter OTAs run at a quarter of their current there.
+xmo1a ib1 nm so1a vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ a finger of xmn3, so the narrow-width shift cancels
+xmo1b ib1 nm so1b vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo1c ib1 nm so1c vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo1d ib1 nm so1d vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xms1a so1a vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, so every finger sees the same drop
+xms1b so1b gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off in GSM, under 1 mV at fast_hot
+xms1c so1c gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1d so1d gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmo2a ib2 nm so2a vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo2b ib2 nm so2b vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo2c ib2 nm so2c vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo2d ib2 nm so2d vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xms2a so2a vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2b so2b gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2c so2c gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2d so2d gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmo3a ib3 nm so3a vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo3b ib3 nm so3b vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo3c ib3 nm so3c vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo3d ib3 nm so3d vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xms3a so3a vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3b so3b gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3c so3c gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3d so3d gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmo4a ib4 nm so4a vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo4b ib4 nm so4b vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo4c ib4 nm so4c vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo4d ib4 nm so4d vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xms4a so4a vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4b so4b gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4c so4c gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4d so4d gsmb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica OTA line, switched by cal_en
-xmo5 nr nm vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 ad=1.62 as=1.62 pd=11.8 ps=11.8 $ 1:1 with xmn3
+xmo5a nr nm so5a vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 1:1 with xmn3, full current in both modes
+xmo5b nr nm so5b vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo5c nr nm so5c vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmo5d nr nm so5d vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmso5a so5a vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same source drop as the output fingers
+xmso5b so5b vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmso5c so5c vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmso5d so5d vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsw ibr cal_en nr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 20 mV drop at 10 uA
 xmpu ibr cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the replica diode off
 xmdu vdd cal_enb nr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps xmo5 in saturation while off

@@ -3,10 +3,10 @@
 .subckt lakro_leapfrog inp inn outp outn d0 d1 d2 d3 d4 vcm ib1 ib2 ib3 ib4 gsm gsmb vdd vss
 
 * Integrators
-xint1 vinp1 vinn1 voutp1 voutn1 voutp1 voutn1 d0 d1 d2 d3 d4 vcm ib1 vdd vss lakro_intcore
-xint2 vinp2 vinn2 voutp2 voutn2 voutp2 voutn2 d0 d1 d2 d3 d4 vcm ib2 vdd vss lakro_intcore
-xint3 vinp3 vinn3 voutp3 voutn3 voutp3 voutn3 d0 d1 d2 d3 d4 vcm ib3 vdd vss lakro_intcore
-xint4 vinp4 vinn4 outp outn outp outn d0 d1 d2 d3 d4 vcm ib4 vdd vss lakro_intcore
+xint1 vinp1 vinn1 voutp1 voutn1 voutp1 voutn1 d0 d1 d2 d3 d4 vcm ib1 gsm gsmb vdd vss lakro_intcore
+xint2 vinp2 vinn2 voutp2 voutn2 voutp2 voutn2 d0 d1 d2 d3 d4 vcm ib2 gsm gsmb vdd vss lakro_intcore
+xint3 vinp3 vinn3 voutp3 voutn3 voutp3 voutn3 d0 d1 d2 d3 d4 vcm ib3 gsm gsmb vdd vss lakro_intcore
+xint4 vinp4 vinn4 outp outn outp outn d0 d1 d2 d3 d4 vcm ib4 gsm gsmb vdd vss lakro_intcore
 
 * Input from the pole, 2.5 units
 xr1inp1 inp r1inp vss lakro_r2

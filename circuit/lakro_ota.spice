@@ -1,6 +1,6 @@
 * LAKRO two-stage Miller OTA
 
-.subckt lakro_ota inp inn drvp drvn outp outn vcm ibias vdd vss
+.subckt lakro_ota inp inn drvp drvn outp outn vcm ibias gsm gsmb vdd vss
 
 * Bias reference, 10 uA a PMOS unit
 * The diode at ibias is the only reference, so the OTA is off when nothing is sunk there.
@@ -22,8 +22,14 @@ xm6p drvp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=3
 xm6n drvn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
 * Miller compensation
-xrzp d1p zp vss sky130_fd_pr__res_high_po w=2 l=2 $ about 2/gm of xm5p
-xrzn d1n zn vss sky130_fd_pr__res_high_po w=2 l=2
+* The second segment is shorted in WCDMA and in series at a quarter current in GSM, where
+* 1/gm of xm5p rises near 790 ohm and the first segment alone would put the zero in the RHP.
+xrzp d1p zmp vss sky130_fd_pr__res_high_po w=2 l=2.5 $ 607 ohm, 2.2/gm of xm5p at tt for the margin at fast_hot
+xrzn d1n zmn vss sky130_fd_pr__res_high_po w=2 l=2.5
+xrgp zmp zp vss sky130_fd_pr__res_high_po w=2 l=5.3 $ 1.67 kohm in all, 1.5/gm of xm5p at a quarter current at slow_cold
+xrgn zmn zn vss sky130_fd_pr__res_high_po w=2 l=5.3
+xsgp zmp gsmb zp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ at most 110 ohm at 1.62 V, a tenth of the segment
+xsgn zmn gsmb zn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xccp zp drvp sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3 $ 1.2 pF
 xccn zn drvn sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 

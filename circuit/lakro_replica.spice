@@ -41,7 +41,7 @@ xjnn rxn rep_intb join vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35 
 xjnp rxn rep_int join vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=4.35 as=4.35 pd=30.6 ps=30.6
 
 * Integrator
-xint vinp vinn outp outn outp outn d0 d1 d2 d3 d4 vcm ibias vdd vss lakro_intcore
+xint vinp vinn outp outn outp outn d0 d1 d2 d3 d4 vcm ibias vss vdd vdd vss lakro_intcore
 
 * Charge injection for the fractional trials
 * One bank unit a side, its top plate on the virtual ground and plate B (metal3) on a mux, so no

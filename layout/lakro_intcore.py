@@ -432,9 +432,15 @@ RAIL_Y = {f"d{k}": 0.9 + 0.6 * k for k in range(5)}
 VSS_RAIL = (3.8, 5.0)
 BANK_X = 86.0
 
-# The OTA's rows sit LIFT above their base heights, clear of the sense capacitors under them
-LIFT = 3.2
+# The OTA's rows sit LIFT above their base heights, clear of the sense capacitors and the GSM
+# nulling segments under them
+LIFT = 9.2
 SENSE = 8.51
+
+# Nulling resistor, its GSM segment and the segment's switch
+NULLING, SEGMENT = 2.5, 5.3
+SWITCH_FINGER, SWITCH_FINGERS = 5.0, 4
+MODE_Y = {"gsm": 0.3, "gsmb": -0.3}
 
 
 def pairs(order, gate, tail):
@@ -577,14 +583,48 @@ def ota():
             # Gate to the first-stage output
             trunk(-14.0, gate_y, tracks_a[d1][0][0])
 
-            # Nulling resistor and Miller capacitor
-            lower, upper = poly_resistor(-21.5, LIFT + 20.0, 2.0, 2.0)
+            # Nulling resistor from the first-stage output, its GSM segment below it
+            lower, upper = poly_resistor(-21.5, LIFT + 20.0, 2.0, NULLING)
             rect(MET2, -21.7, upper[1] + 1.0, tracks_5[d1][0][1] + 0.3, gate_y + 0.15)
             via_at(1, 2, -21.5, upper[1] + 1.2, 0.2)
             rect(MET2, -21.7, upper[1] + 1.0, -21.3, gate_y + 0.15)
-            via_at(1, 4, -21.5, lower[1] + 1.0, 0.25)
+            bottom, top = poly_resistor(-21.5, lower[1] - 1.0 - 2.0 - SEGMENT, 2.0, SEGMENT)
+            rect(MET1, -22.45, top[3] - 0.5, -20.55, lower[1] + 0.5)
+            rect(RPM, -22.7, top[3], -20.3, lower[1])
+
+            # Miller capacitor from the segment's far end, up the comb's outer strip
+            via_at(1, 4, -21.5, bottom[1] + 1.0, 0.25)
             mim(-50.3, LIFT + 14.5, 24.3)
-            rect(MET4, -26.5, lower[1] + 0.7, -21.25, lower[1] + 1.3)
+            rect(MET4, -26.53, bottom[1] + 0.75, -21.25, bottom[1] + 1.25)
+            rect(MET4, -26.53, bottom[1] + 0.75, -26.2, LIFT + 15.0)
+
+            # Segment switch, on in WCDMA, in its own ring beside the segment
+            # Its gates are 0.15 long, too close for stubs between the strips, so the gate bar
+            # leaves in li to a via stack at the row's end, inside the ring.
+            items = []
+            for k in range(SWITCH_FINGERS):
+                items += ["near" if k % 2 == 0 else "far", ("gsmb", "bot")]
+            items.append("near" if SWITCH_FINGERS % 2 == 0 else "far")
+            switch_y = bottom[1] - 2.2
+            tracks_s, bars_s, box = mos_row(-17.0, switch_y, [(SWITCH_FINGER, items)], 0.15, "n", lvt=True,
+                                            top=[["near"], ["far"]], stubs=False)
+            bar_y0, bar_x1 = bars_s["gsmb", "bot"][0][1], max(b[2] for b in bars_s["gsmb", "bot"])
+            mode_x, mode_y = bar_x1 + 0.7, bar_y0 + 0.165
+            rect(LI, bar_x1 - 0.1, bar_y0 + 0.08, mode_x, bar_y0 + 0.25)
+            via(0, 2, mode_x - 0.3, mode_y - 0.3, mode_x + 0.3, mode_y + 0.3)
+            ring((box[0], mode_y - 0.4, mode_x + 0.32, box[3]), "p")
+
+            # Near end to the joint of the two resistors, far end to the Miller plate
+            near_y, near_x0, _ = tracks_s["near"][0]
+            rect(MET1, -20.95, near_y - 0.2, -20.6, top[1] + 0.3)
+            via_at(1, 2, -20.78, near_y, 0.2)
+            rect(MET2, -20.98, near_y - 0.15, near_x0 + 0.3, near_y + 0.15)
+            far_y, far_x0, _ = tracks_s["far"][0]
+            rect(MET2, -21.75, far_y - 0.15, far_x0 + 0.3, far_y + 0.15)
+            rect(MET2, -21.75, bottom[1] + 0.75, -21.25, far_y + 0.15)
+
+            # Gate line down to its rail
+            trunk(mode_x, mode_y, MODE_Y["gsmb"])
 
     # Sense resistors in one line under the OTA, cms where they meet on the axis
     cms_y = 6.3
@@ -633,13 +673,14 @@ def main():
     inn_y, _, inn_x1 = tracks_a["inn"][0]
     rect(MET2, inn_x1 - 0.3, inn_y - 0.15, inn_x1 + 0.8, inn_y + 0.15)
     via_at(2, 3, inn_x1 + 0.55, inn_y, 0.2)
-    rect(MET3, inn_x1 + 0.35, inn_y, inn_x1 + 0.75, 48.8)
-    via_at(3, 4, inn_x1 + 0.55, 48.6, 0.25)
-    rect(MET4, inn_x1 + 0.3, 48.35, BANK_X - 1.0, 48.85)
-    via(3, 4, BANK_X - 1.45, 48.35, BANK_X - 1.05, 48.85)
+    inn_route = LIFT + 45.6
+    rect(MET3, inn_x1 + 0.35, inn_y, inn_x1 + 0.75, inn_route)
+    via_at(3, 4, inn_x1 + 0.55, inn_route - 0.2, 0.25)
+    rect(MET4, inn_x1 + 0.3, inn_route - 0.45, BANK_X - 1.0, inn_route + 0.05)
+    via(3, 4, BANK_X - 1.45, inn_route - 0.45, BANK_X - 1.05, inn_route + 0.05)
 
-    # Code lines and the ground rail across the cell
-    for net, y in RAIL_Y.items():
+    # Code lines, mode lines and the ground rail across the cell
+    for net, y in (RAIL_Y | MODE_Y).items():
         rect(MET2, -BANK_X - 21.0, y - 0.15, BANK_X + 21.0, y + 0.15)
         label(net, MET2, 0.0, y)
     rect(MET1, -BANK_X - 10.0, VSS_RAIL[0], BANK_X + 10.0, VSS_RAIL[1])

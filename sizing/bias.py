@@ -15,6 +15,11 @@ HEAD = 345.8
 RES_WIDTH = 1.41
 OUTPUTS = ("ib1", "ib2", "ib3", "ib4", "ibr")
 
+# Filter lines at a quarter in GSM: four equal fingers, each on a source switch
+FINGERS = 4
+SWITCH_WIDTH, SWITCH_LENGTH = 1.0, 0.15
+FAST_HOT = 13.78 / 9.84
+
 # Shrink the Vgs difference because the wide device's source sits above vss and its
 # threshold rises with body effect; the factor comes from the tt operating point.
 BODY_FACTOR = 0.83
@@ -78,6 +83,17 @@ def main():
     point = nfet.at(out_length, out_gm_id)
     print(f"output mirror nfet_01v8 L={out_length}: W={nwidth} (Vgs {point['vgs']:.3f} V, "
           f"Vdsat {point['vdsat']:.3f} V, gm/gds {point['gm_gds']:.0f}) on {', '.join(OUTPUTS)}")
+
+    # Fingers and their source switches; the reference diode and the replica line get the same,
+    # because a 1.4 um finger sits off the 5.6 um device's threshold by its narrow width
+    finger = round(nwidth / FINGERS, 2)
+    k = nfet._column(SWITCH_LENGTH)
+    gm = np.interp(1.62, nfet.vgs, nfet.data["gm"][:, k]) / nfet.width * SWITCH_WIDTH
+    current = REFERENCE / FINGERS * FAST_HOT
+    drop = current / gm
+    print(f"line fingers: {FINGERS} of W={finger} L={out_length}, {FINGERS - 1} off in GSM; source switch "
+          f"nfet_01v8 W={SWITCH_WIDTH:g} L={SWITCH_LENGTH} drops at most {drop * 1e3:.2f} mV at "
+          f"{current * 1e6:.2f} uA (fast_hot, 1/gm in saturation as the bound), the same in every finger")
 
     # Diode at the OTA end of each line
     diode_width, diode_length = 10.0, 1.0

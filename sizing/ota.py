@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "circuit" / "lakro_ota.spice"
@@ -35,6 +36,19 @@ DEVICES = [
 UNITY_TARGET = 200e6
 MILLER = 1.2e-12
 
+# Bias line current at each corner against tt, from the bias block (slow_cold 6.87, tt 9.84,
+# fast_hot 13.78 uA), and the share that the filter OTAs get in GSM
+CORNER_BIAS = {"slow_cold": 6.87 / 9.84, "tt": 1.0, "fast_hot": 13.78 / 9.84}
+GSM_SHARE = 0.25
+
+# res_high_po at w = 2: heads and sheet as in the bias sizing, and the drawn lengths
+SHEET, HEAD, RES_WIDTH = 325.0, 345.8, 2.0
+NULLING_LENGTH, SEGMENT_LENGTH = 2.5, 5.3
+ZERO_MARGIN = 1.4
+
+# Segment switch, nfet_01v8_lvt at the first-stage output's level of about 0.55 V
+SWITCH_LENGTH, SWITCH_WIDTH, SWITCH_LEVEL = 0.15, 20.0, 0.55
+
 
 def netlist_widths():
     if not NETLIST.exists():
@@ -45,6 +59,56 @@ def netlist_widths():
         if found:
             widths[found[1]] = float(found[2])
     return widths
+
+
+def resistance(length, width=RES_WIDTH):
+    return HEAD / (width + 0.156) + SHEET * (length + 0.247) / width
+
+
+def gm_id_at_density(table, length, density):
+    """gm/ID that a current density (A/um) gives, from strong to weak inversion."""
+    points = []
+    for gm_id in np.arange(4.0, 30.0, 0.1):
+        try:
+            points.append((table.at(length, gm_id)["id_w"], gm_id))
+        except ValueError:
+            break
+    densities, ratios = zip(*sorted(points))
+    return float(np.interp(np.log(density), np.log(densities), ratios))
+
+
+def switch_ohms(table, length, width, vgs):
+    """Upper bound of the on-resistance: 1/gm in saturation at the same Vgs, which velocity
+    saturation keeps below the triode conductance."""
+    k = table._column(length)
+    gm = np.interp(vgs, table.vgs, table.data["gm"][:, k]) / table.width * width
+    return 1 / gm
+
+
+def gsm_nulling(width_output):
+    """The second nulling segment: the zero stays in the LHP at a quarter current at every corner."""
+    table = gmid.Table("nfet_01v8_lvt")
+    first, segment = resistance(NULLING_LENGTH), resistance(SEGMENT_LENGTH)
+    print()
+    print(f"ota: nulling resistor {first:.0f} ohm (l={NULLING_LENGTH}), GSM segment {segment:.0f} ohm "
+          f"(l={SEGMENT_LENGTH}), {first + segment:.0f} ohm in GSM")
+    print(f"{'corner':10s} {'mode':6s} {'I uA':>6s} {'gm/ID':>6s} {'1/gm5':>6s} {'Rz':>6s} {'Rz gm5':>6s}")
+    worst = float("inf")
+    for corner, scale in CORNER_BIAS.items():
+        for mode, share in (("wcdma", 1.0), ("gsm", GSM_SHARE)):
+            current = OUTPUT_UNITS * UNIT * scale * share
+            gm_id = gm_id_at_density(table, 0.5, current / width_output)
+            inverse = 1 / (gm_id * current)
+            total = first + (segment if mode == "gsm" else 0.0)
+            worst = min(worst, total / inverse)
+            print(f"{corner:10s} {mode:6s} {current * 1e6:6.1f} {gm_id:6.1f} {inverse:6.0f} {total:6.0f} {total / inverse:6.2f}")
+    verdict = "holds" if worst >= ZERO_MARGIN else "misses"
+    print(f"ota: least Rz gm5 {worst:.2f}, {verdict} the {ZERO_MARGIN} that keeps the zero well in the LHP "
+          "(the tables are at 27 C, and the cold corner's higher gm/ID only lowers 1/gm5)")
+    vgs = 1.62 - SWITCH_LEVEL
+    ohms = switch_ohms(table, SWITCH_LENGTH, SWITCH_WIDTH, vgs)
+    print(f"ota: segment switch nfet_01v8_lvt W={SWITCH_WIDTH:g} L={SWITCH_LENGTH}: at most {ohms:.0f} ohm "
+          f"with Vgs {vgs:.2f} V at 1.62 V, {ohms / segment * 100:.0f}% of the segment it shorts")
 
 
 def main():
@@ -78,6 +142,9 @@ def main():
     print(f"ota: white input noise with gamma 1 is {noise * 1e9:.2f} nV/rtHz")
     gain = points["xm1p"]["gm_gds"] / 2 * points["xm5p"]["gm_gds"] / 2
     print(f"ota: DC gain estimate {20 * math.log10(gain):.0f} dB with equal conductances in each stage")
+
+    # GSM nulling segment
+    gsm_nulling(used.get("xm5p", 72.0))
 
 
 if __name__ == "__main__":
