@@ -34,3 +34,28 @@ def test_chain_refuses_what_no_half_units_make():
         core.chain("r", "a", "b", 0.3)
     with pytest.raises(fixture.BenchError):
         core.chain("r", "a", "b", 0.0)
+
+
+def core_deck(tmp_path, gsm):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lakro_intcore a b\n.ends\n")
+    return core.deck(tmp_path / "header.spice", netlist, 12, 1.8, "x", gsm=gsm)
+
+
+def test_both_modes_take_the_bias_block(tmp_path):
+    print("each mode biases the core from integrator 4's line of the bias block")
+    for gsm in (False, True):
+        text = core_deck(tmp_path, gsm)
+        assert "circuit/lakro_bias.spice" in text and "circuit/lakro_capbank.spice" in text
+        assert "xbias vdd vdd vdd line ibr cal_en cal_enb gsm gsmb vdd vss lakro_bias" in text
+        assert "vline ibias line 0" in text
+
+
+def test_gsm_scales_the_network_and_joins_the_added_banks(tmp_path):
+    print("GSM: every resistor five times, three added banks on their switch, mode lines high")
+    wcdma, gsm = core_deck(tmp_path, False), core_deck(tmp_path, True)
+    assert wcdma.count("lakro_r64") == 4 and gsm.count("lakro_r64") == 24
+    for text in (wcdma, gsm):
+        assert text.count("lakro_capbank mult=3") == 2
+    assert "vgsm gsm 0 0" in wcdma and "vgsmb gsmb 0 1.8" in wcdma
+    assert "vgsm gsm 0 1.8" in gsm and "vgsmb gsmb 0 0" in gsm
