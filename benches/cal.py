@@ -15,6 +15,8 @@ RELEASE = 100e-9
 DONE_EDGE = 61
 SETTLE_PERIODS = 4
 POWER_PERIODS = 10
+GSM_POWER_START = 1e-6
+GSM_POWER_STOP = 2e-6
 STEP_CAP = 200e-12
 RAMP_LEAD = 1e-9
 TARGET = 2.0e6
@@ -101,7 +103,7 @@ def stop_time():
 def transient(env):
     vdd, stop = env["vdd"], stop_time()
     vectors = WAVES + [f"v({line})" for line in PLATE_LINES] + margin_vectors(env["netlist"])
-    deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env)
+    deck = fixture.preamble(env, "LAKRO calibration transient") + fixture.surroundings(env, gsm=env["gsm_search"])
     deck += logic(vdd, env["folder"], stop)
 
     # Every logic edge is a breakpoint and the truncation error sets the step through each trial, so the
@@ -313,9 +315,10 @@ def ideal_code(code, corner):
 
 
 def response(env, code):
-    """AC sweep and noise of the channel with the found code held on the logic lines."""
+    """AC sweep and noise of the channel with the found code held, in each mode, and the GSM power."""
+    vdd = env["vdd"]
     deck = fixture.preamble(env, "LAKRO response at the found code") + fixture.surroundings(env, "ac")
-    deck += fixture.held_logic(env["vdd"], fixture.code_levels(code))
+    deck += fixture.held_logic(vdd, fixture.code_levels(code))
     deck += f""".control
 op
 print {fixture.MISMATCH_DEVICE}
@@ -325,31 +328,66 @@ wrdata ac.txt gain
 noise v(outp,outn) vin dec 40 1k 2meg
 setplot noise2
 print inoise_total
+
+* Switch to the GSM bandwidth with the same code
+alter vgsm dc = {vdd}
+op
+ac dec 40 1k 3meg
+let gain_gsm = mag(v(outp) - v(outn))
+wrdata ac_gsm.txt gain_gsm
+noise v(outp,outn) vin dec 40 1k 100k
+setplot noise4
+let inoise_gsm = inoise_total
+print inoise_gsm
+
+* Take the GSM idle current from a transient, because a failed operating point would pass silently
+tran 10n {GSM_POWER_STOP:g}
+meas tran supply_gsm avg i(vsup) from={GSM_POWER_START:g} to={GSM_POWER_STOP:g}
+meas tran reference_gsm avg i(vvref) from={GSM_POWER_START:g} to={GSM_POWER_STOP:g}
+print supply_gsm reference_gsm
 .endc
 .end
 """
     log = fixture.run_ngspice(env["folder"], "cal_ac.sp", deck)
-    data = read_columns(env["folder"] / "ac.txt", 2)
-    return fixture.printed(log, fixture.MISMATCH_DEVICE), data[:, 0], data[:, 1], fixture.printed(log, "inoise_total")
+    wcdma = read_columns(env["folder"] / "ac.txt", 2)
+    gsm = read_columns(env["folder"] / "ac_gsm.txt", 2)
+    power = -(vdd * fixture.printed(log, "supply_gsm") + fixture.VREF * fixture.printed(log, "reference_gsm"))
+    return {"sample": fixture.printed(log, fixture.MISMATCH_DEVICE), "freq": wcdma[:, 0], "gain": wcdma[:, 1],
+            "noise": fixture.printed(log, "inoise_total"), "freq_gsm": gsm[:, 0], "gain_gsm": gsm[:, 1],
+            "noise_gsm": fixture.printed(log, "inoise_gsm"), "power_gsm": power}
+
+
+def gsm_figures(sweep):
+    """Corner, alternate-channel attenuation, peaking, noise and power of the GSM bandwidth."""
+    freq, gain = sweep["freq_gsm"], sweep["gain_gsm"]
+    passband = 20 * math.log10(gain[0])
+    peaking = 20 * math.log10(max(gain[freq < corner_3db(freq, gain)])) - passband
+    return {"f3db_gsm_khz": corner_3db(freq, gain) / 1e3, "atten_400khz_gsm_db": attenuation_db(freq, gain, 400e3),
+            "passband_gsm_db": passband, "peaking_gsm_db": peaking, "noise_gsm_uvrms": sweep["noise_gsm"] * 1e6,
+            "power_gsm_mw": sweep["power_gsm"] * 1e3}
 
 
 def main():
     env = fixture.environment()
-    print(f"calibrating at {env['corner']}, vdd {env['vdd']} V, resistors x{env['rscale']}", flush=True)
+    mode = "GSM" if env["gsm_search"] else "WCDMA"
+    print(f"calibrating at {env['corner']}, vdd {env['vdd']} V, resistors x{env['rscale']}, {mode} during the search",
+          flush=True)
     sample_tran, time, waves = transient(env)
     values = search_result(env, time, waves)
     print(f"search done: code {values['code']} (passes {values['pass1_code']} and {values['pass2_code']})", flush=True)
 
-    sample_ac, freq, gain, noise = response(env, values["code"])
+    sweep = response(env, values["code"])
+    sample_ac, freq, gain = sweep["sample"], sweep["freq"], sweep["gain"]
     if not math.isclose(sample_tran, sample_ac, rel_tol=1e-9, abs_tol=1e-12):
         raise BenchError(f"the two decks drew different mismatch samples (bias device Vth {sample_tran} and {sample_ac})")
     corner = corner_3db(freq, gain)
     values |= {"f3db_mhz": corner / 1e6, "atten_10mhz_db": attenuation_db(freq, gain, 10e6),
-               "passband_db": 20 * math.log10(gain[0]), "noise_uvrms": noise * 1e6, "bias_vth_v": sample_tran,
+               "passband_db": 20 * math.log10(gain[0]), "noise_uvrms": sweep["noise"] * 1e6, "bias_vth_v": sample_tran,
                "core_vg_ff": fixture.drawn_core_ff(env["netlist"]),
                "ideal_code": ideal_code(values["code"], corner)}
     if "trip_code" in values:
         values["trip_error"] = values["trip_code"] - values["ideal_code"]
+    values |= gsm_figures(sweep)
     fixture.report(values)
 
 

@@ -36,6 +36,7 @@ def environment():
         "corner": os.environ["SIGNOFF_CORNER"],
         "rscale": float(os.environ.get("SIGNOFF_RSCALE") or 1.0),
         "vref_ohms": float(os.environ.get("SIGNOFF_VREF_OHMS") or 100.0),
+        "gsm_search": float(os.environ.get("SIGNOFF_GSM_SEARCH") or 0.0) > 0.5,
     }
 
 
