@@ -20,6 +20,7 @@ RAMP_LEAD = 1e-9
 TARGET = 2.0e6
 TRIALS = 7
 WHOLE_TRIALS = 5
+RSCALE_TOLERANCE = 0.005
 COSIM = fixture.ROOT / "build" / "rtl" / "lakro_cal_cosim.so"
 PLATE_LINES = [f"l_plate{index}" for index in range(7)]
 WAVES = ["v(rst_n)", "v(done)", "v(l_c0)", "v(l_c1)", "v(l_c2)", "v(l_c3)", "v(l_c4)", "v(l_strobe)", "v(l_chop)",
@@ -105,8 +106,8 @@ def transient(env):
     deck += logic(vdd, env["folder"], stop)
 
     # Every logic edge is a breakpoint and the truncation error sets the step through each trial, so the
-    # cap binds only where the circuit holds. KLU solves this deck in about 60% of Sparse's time; the
-    # response deck keeps Sparse, because KLU breaks .noise.
+    # cap binds only where the circuit holds. KLU is faster on this deck; the response deck keeps Sparse,
+    # because KLU breaks .noise.
     deck += f""".option klu
 .control
 save {' '.join(vectors)}
@@ -336,6 +337,15 @@ print inoise_total
 def main():
     env = fixture.environment()
     print(f"calibrating at {env['corner']}, vdd {env['vdd']} V, resistors x{env['rscale']}", flush=True)
+
+    # Check the resistor scale on one unit before the long transient
+    scale = {}
+    if env["rscale"] != 1.0:
+        scale["rscale_measured"] = fixture.measured_rscale(env)
+        print(f"one unit scales by {scale['rscale_measured']:.4f}", flush=True)
+        if abs(scale["rscale_measured"] / env["rscale"] - 1) > RSCALE_TOLERANCE:
+            raise BenchError(f"one unit scales by {scale['rscale_measured']:.4f}, not the asked {env['rscale']}")
+
     sample_tran, time, waves = transient(env)
     values = search_result(env, time, waves)
     print(f"search done: code {values['code']} (passes {values['pass1_code']} and {values['pass2_code']})", flush=True)
@@ -350,7 +360,7 @@ def main():
                "ideal_code": ideal_code(values["code"], corner)}
     if "trip_code" in values:
         values["trip_error"] = values["trip_code"] - values["ideal_code"]
-    fixture.report(values)
+    fixture.report(scale | values)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,8 @@ VCM_IN = 0.5
 LOGIC_LINES = ["l_rst", "l_int", "l_chop", "l_strobe", "l_calen", "l_c0", "l_c1", "l_c2", "l_c3", "l_c4",
                "l_plate0", "l_plate1", "l_plate2", "l_plate3", "l_plate4", "l_plate5", "l_plate6"]
 PLATE_VCM = 3
+# Sheet resistance of the body and the head factor of res_high_po
+RESISTOR_PARAMETERS = ("sw_sky130_fd_pr__res_high_po_rs", "sw_poly_head_res")
 # A mismatch-sensitive device outside the drawn core, whose name extraction does not change
 MISMATCH_DEVICE = "@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]"
 
@@ -55,18 +57,53 @@ def signoff_paths():
 
 
 def rscale_override(header, rscale):
-    """A .param that scales res_high_po's sheet resistance, written after the kit's own."""
+    """.params that scale res_high_po's body and head by lakro_rscale, written after the kit's own.
+
+    The head keeps a factor of its own, about 160 of a unit's 1023 ohm, so the sheet resistance alone
+    does not scale the whole unit.
+    """
     if rscale == 1.0:
         return ""
+    cards = {}
     for line in header.read_text().splitlines():
         match = re.match(r"\.include\s+(\S*parameters_res_\w+\.spice)", line)
         if match:
             for card in Path(match[1]).read_text().splitlines():
-                found = re.match(r"\.param\s+(sw_sky130_fd_pr__res_high_po_rs)\s*=\s*(.*)", card)
-                if found:
-                    expression = found[2].replace("{", "(").replace("}", ")")
-                    return f".param {found[1]} = {{({expression})*{rscale}}}\n"
-    raise BenchError("the header loads no res_high_po sheet resistance to scale")
+                found = re.match(r"\.param\s+(\w+)\s*=\s*(.*)", card)
+                if found and found[1] in RESISTOR_PARAMETERS:
+                    cards[found[1]] = found[2].replace("{", "(").replace("}", ")")
+    missing = [name for name in RESISTOR_PARAMETERS if name not in cards]
+    if missing:
+        raise BenchError(f"the header loads no {', '.join(missing)} to scale")
+    lines = [f".param lakro_rscale = {rscale}"]
+    lines += [f".param {name} = {{({cards[name]})*lakro_rscale}}" for name in RESISTOR_PARAMETERS]
+    return "\n".join(lines) + "\n"
+
+
+def measured_rscale(env):
+    """Scale of one lakro_runit's resistance, against the same unit with lakro_rscale at 1."""
+    deck = f"""* LAKRO resistor scale on one unit
+.include {env['header']}
+{rscale_override(env['header'], env['rscale'])}.include {env['netlist']}
+vunit unit 0 1
+xunit unit 0 0 lakro_runit
+.control
+op
+let unit_scaled = -vunit#branch
+print unit_scaled
+alterparam lakro_rscale = 1
+reset
+op
+let unit_nominal = -vunit#branch
+print unit_nominal
+.endc
+.end
+"""
+    log = run_ngspice(env["folder"], "rscale.sp", deck, minutes=5)
+    scaled, nominal = printed(log, "unit_scaled"), printed(log, "unit_nominal")
+    if not scaled > 0 or not nominal > 0:
+        raise BenchError(f"one unit carries {scaled} A scaled and {nominal} A unscaled from 1 V")
+    return nominal / scaled
 
 
 def defined_cells(text):

@@ -98,7 +98,7 @@ Run the whole-channel calibration at the typical corner (this also sets up the P
 make cal
 ```
 
-It prints the code, both passes' results, the cycles to done and the corner for tt, for tt with the resistors scaled by 0.8 and 1.2, and for tt with vref from 1 kohm.
+It prints the code, both passes' results, the cycles to done and the corner for tt, for tt with the resistors scaled by 0.8 and 1.2 (body and head together, with the scale measured on one unit as `rscale_measured`), and for tt with vref from 1 kohm.
 
 Run the tests:
 
