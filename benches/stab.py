@@ -25,11 +25,16 @@ TARGETS_BY_LABEL = {label: instance for label, _, instance, _ in TARGETS}
 # Core ports in order, up to the output stage's drains
 CORE_PORTS = ["vinp", "vinn", "voutp", "voutn", "drvp", "drvn"]
 
-# Filtering state at code 12 with the replica held in reset, so every node has a DC path
-LOGIC = fixture.code_levels(12, l_rst=1, l_calen=1)
+# Filtering state with the replica held in reset, so every node has a DC path, at both ends of the
+# code. The margins move steadily with the code, so the nominal code between them is left out.
+CODES = [0, 31]
+CODE_LINES = [f"l_c{bit}" for bit in range(5)]
 
 # Four excitations: differential and common mode, voltage and current
 RUNS = [("dmv", "v", -1), ("dmi", "i", -1), ("cmv", "v", 1), ("cmi", "i", 1)]
+
+# Start the sweep at 100 kHz, far below every crossing; margins() stops if a loop is under 0 dB there
+SWEEP_START = 1e5
 
 
 Failure = fixture.BenchError
@@ -64,30 +69,31 @@ iprbn 0 prb_drvn dc 0 ac 0"""
     return f"* Probe variant for {label}\n" + "\n".join(lines) + "\n"
 
 
-def deck(label, parent, path, header, netlist, folder):
+def deck(label, parent, path, env, folder):
+    header, netlist = env["header"], env["netlist"]
     variant = folder / f"probe_{label}.spice"
     includes = [f".include {header}", f".include {netlist}"]
     includes += [f".include {file}" for file in fixture.level_files(netlist, replaced={parent: variant})]
-    ports = fixture.top_ports()
     lines = [f"* LAKRO loop gain of {path}.{TARGETS_BY_LABEL[label]}", *includes, "",
-             "* Supply, reference and source", "vdd vdd 0 {vdd}", "vref vrefs 0 1.2", "rref vrefs vref 100",
-             "vin ins 0 {5*1.2/12}", "rinp ins inp 100", "rinn ins inn 100", "",
-             "* Output load", "rloadp outp outl 25k", "rloadn outn outl 25k", "vout outl 0 {5*1.2/12}",
-             "cloadp outp 0 1p", "cloadn outn 0 1p", "", "* Logic held at DC"]
-    lines += [f"v{name} {name} 0 {{{level}*vdd}}" for name, level in LOGIC.items()]
-    lines += ["", "* Mode pin", "vgsm gsm 0 0"]
+             fixture.surroundings(env), fixture.held_logic(env["vdd"], fixture.code_levels(CODES[0], l_rst=1, l_calen=1))]
     tail = fixture.core_device(netlist, "xota.xmt", "tail", "ibias", "sky130_fd_pr__pfet_01v8_lvt")
     mos = f"@m.{path}.{TARGETS_BY_LABEL[label]}.{tail}.msky130_fd_pr__pfet_01v8_lvt"
     vectors = f"v({path}.prb_drvp) v({path}.prb_drvn) v.{path}.vprbp#branch v.{path}.vprbn#branch"
-    lines += ["", f"xdut {ports} lakro_top", "", ".control", "op",
-              f"print {mos}[vds] {mos}[vdsat] {mos}[id] > op_{label}.txt"]
-    for run, kind, sign in RUNS:
-        lines += [f"alter @{kind}.{path}.{kind}prbp[acmag] = 1",
-                  f"alter @{kind}.{path}.{kind}prbn[acmag] = {sign}",
-                  "ac dec 40 1e3 5e9",
-                  f"wrdata {run}_{label}.txt {vectors}",
-                  f"alter @{kind}.{path}.{kind}prbp[acmag] = 0",
-                  f"alter @{kind}.{path}.{kind}prbn[acmag] = 0"]
+    lines += [".control"]
+    for code in CODES:
+        levels = fixture.code_levels(code)
+        lines += [f"alter @v{name}[dc] = {env['vdd'] * levels[name]}" for name in CODE_LINES]
+        for run, kind, sign in RUNS:
+            lines += [f"alter @{kind}.{path}.{kind}prbp[acmag] = 1",
+                      f"alter @{kind}.{path}.{kind}prbn[acmag] = {sign}",
+                      f"ac dec 40 {SWEEP_START} 5e9",
+                      f"wrdata {run}_{label}_c{code}.txt {vectors}",
+                      f"alter @{kind}.{path}.{kind}prbp[acmag] = 0",
+                      f"alter @{kind}.{path}.{kind}prbn[acmag] = 0"]
+
+            # Read the tail from the first sweep's operating point, because every ac solves one anew
+            if run == RUNS[0][0]:
+                lines += [f"print {mos}[vds] {mos}[vdsat] {mos}[id] > op_{label}_c{code}.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -173,15 +179,16 @@ def tail_margin(folder, label):
 
 def main():
     header, netlist, folder = fixture.signoff_paths()
+    env = fixture.environment() | {"header": header, "netlist": netlist, "folder": folder}
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
     # Write one variant and one deck for each OTA
     for label, parent, instance, path in TARGETS:
         print(f"stab: writing the probe variant for {path}.{instance}", flush=True)
         (folder / f"probe_{label}.spice").write_text(probe_variant(label, parent, instance))
-        (folder / f"stab_{label}.sp").write_text(deck(label, parent, path, header, netlist, folder))
+        (folder / f"stab_{label}.sp").write_text(deck(label, parent, path, env, folder))
 
-    # Run the decks
+    # Run the decks, each through every code
     clean = fixture.run_decks(folder, [f"stab_{label}.sp" for label, *_ in TARGETS])
 
     figures, problems = {}, []
@@ -189,11 +196,13 @@ def main():
         if not clean[f"stab_{label}.sp"]:
             problems.append(f"{label}: ngspice failed, see stab_{label}.log")
             continue
-        try:
-            figures |= loop_figures(folder, label)
-            figures[f"tail_margin_{label}_mv"] = tail_margin(folder, label)
-        except Failure as problem:
-            problems.append(str(problem))
+        for code in CODES:
+            key = f"{label}_c{code}"
+            try:
+                figures |= loop_figures(folder, key)
+                figures[f"tail_margin_{key}_mv"] = tail_margin(folder, key)
+            except Failure as problem:
+                problems.append(str(problem))
 
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
@@ -201,9 +210,14 @@ def main():
         for problem in problems:
             print(f"stab: {problem}", file=sys.stderr)
         sys.exit(1)
-    print(f"pm_ota_deg = {min(figures[f'pm_ota_{t[0]}_deg'] for t in TARGETS):.4g}")
-    print(f"pm_cmfb_deg = {min(figures[f'pm_cmfb_{t[0]}_deg'] for t in TARGETS):.4g}")
-    print(f"tail_margin_mv = {min(figures[f'tail_margin_{t[0]}_mv'] for t in TARGETS):.4g}")
+
+    # Report the least of every OTA over the codes, and where it falls
+    keys = [f"{label}_c{code}" for label, *_ in TARGETS for code in CODES]
+    for name, figure in (("pm_ota_deg", "pm_ota_{}_deg"), ("pm_cmfb_deg", "pm_cmfb_{}_deg"),
+                         ("tail_margin_mv", "tail_margin_{}_mv")):
+        worst = min(keys, key=lambda key: figures[figure.format(key)])
+        print(f"stab: least {name} at {worst.replace('_c', ', code ')}", flush=True)
+        print(f"{name} = {figures[figure.format(worst)]:.4g}")
     print(f"core_vg_ff = {fixture.drawn_core_ff(netlist):.4g}")
 
 

@@ -405,6 +405,23 @@ def test_levels_refuse_a_partial_overlap(tmp_path):
         stab.fixture.level_files(netlist)
 
 
+def test_resistor_scale_moves_body_and_head(tmp_path):
+    print("the scale multiplies res_high_po's sheet resistance and its head factor, after the kit's own")
+    parameters = tmp_path / "parameters_res_nom.spice"
+    parameters.write_text(".param sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*0.0} + 0.5\n"
+                          ".param sw_poly_head_res = {1.0+corner_factor*0.0}\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".include {parameters}\n")
+    assert stab.fixture.rscale_override(header, 1.0) == ""
+    cards = stab.fixture.rscale_override(header, 0.8).splitlines()
+    assert cards[0] == ".param lakro_rscale = 0.8"
+    assert cards[1] == ".param sw_sky130_fd_pr__res_high_po_rs = {((325.0+corner_factor*0.0) + 0.5)*lakro_rscale}"
+    assert cards[2] == ".param sw_poly_head_res = {((1.0+corner_factor*0.0))*lakro_rscale}"
+    parameters.write_text(".param sw_sky130_fd_pr__res_high_po_rs = 325.0\n")
+    with pytest.raises(stab.fixture.BenchError):
+        stab.fixture.rscale_override(header, 1.2)
+
+
 def test_core_device_by_name_or_by_nets(tmp_path):
     print("the schematic name stands unless a drawn core is in the netlist, where the nets decide")
     schematic = tmp_path / "schematic.spice"
