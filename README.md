@@ -32,7 +32,7 @@ Calibrate the whole channel at the typical corner (this also sets up the Python 
 make cal
 ```
 
-It prints the code, both passes' results, the cycles to done and the corner, at tt and at tt with the resistors scaled by 0.8 and 1.2 and with vref from 1 kohm. Run the tests of the measurement code with `make test`. `make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. To run one bench at one corner while you work, use `signoff sim signoff/lakro.toml BENCH --corner tt --samples 0`.
+It prints the code, both passes' results, the cycles to done and the corner, at tt and at tt with the resistors scaled by 0.8 and 1.2 (body and head together, with the scale measured on one unit as `rscale_measured`) and with vref from 1 kohm. Run the tests of the measurement code with `make test`. `make signoff` runs every check of every configuration at every corner, and `.ci/run` does all of it from a fresh clone. To run one bench at one corner while you work, use `signoff sim signoff/lakro.toml BENCH --corner tt --samples 0`.
 
 Three targets are not part of CI, and their last results are recorded in the documents: `make iip3` (the model's IIP3 against a transistor two-tone at tt, about 10 minutes), `make crossed` (each block's shortest bench at the eight crossed corners, `doc/crossed_corners.md`) and, after a whole sign-off, `make plots` with `doc/characteristics.py` and `doc/results.py`, which write the datasheet's plots and table and the results table below from the run folders.
 
