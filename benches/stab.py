@@ -30,6 +30,10 @@ CORE_PORTS = ["vinp", "vinn", "voutp", "voutn", "drvp", "drvn"]
 CODES = [0, 31]
 CODE_LINES = [f"l_c{bit}" for bit in range(5)]
 
+# Both bandwidths of the filter's OTAs; the replica's core is tied to WCDMA
+MODES = {"wcdma": "", "gsm": "_gsm"}
+REPLICA = "rep"
+
 # Four excitations: differential and common mode, voltage and current
 RUNS = [("dmv", "v", -1), ("dmi", "i", -1), ("cmv", "v", 1), ("cmi", "i", 1)]
 
@@ -80,22 +84,29 @@ def deck(label, parent, path, env, folder):
     mos = f"@m.{path}.{TARGETS_BY_LABEL[label]}.{tail}.msky130_fd_pr__pfet_01v8_lvt"
     vectors = f"v({path}.prb_drvp) v({path}.prb_drvn) v.{path}.vprbp#branch v.{path}.vprbn#branch"
     lines += [".control"]
-    for code in CODES:
+    for key, code, gsm in runs_of(label):
         levels = fixture.code_levels(code)
+        lines += [f"alter @vgsm[dc] = {env['vdd'] if gsm else 0}"]
         lines += [f"alter @v{name}[dc] = {env['vdd'] * levels[name]}" for name in CODE_LINES]
         for run, kind, sign in RUNS:
             lines += [f"alter @{kind}.{path}.{kind}prbp[acmag] = 1",
                       f"alter @{kind}.{path}.{kind}prbn[acmag] = {sign}",
                       f"ac dec 40 {SWEEP_START} 5e9",
-                      f"wrdata {run}_{label}_c{code}.txt {vectors}",
+                      f"wrdata {run}_{key}.txt {vectors}",
                       f"alter @{kind}.{path}.{kind}prbp[acmag] = 0",
                       f"alter @{kind}.{path}.{kind}prbn[acmag] = 0"]
 
             # Read the tail from the first sweep's operating point, because every ac solves one anew
             if run == RUNS[0][0]:
-                lines += [f"print {mos}[vds] {mos}[vdsat] {mos}[id] > op_{label}_c{code}.txt"]
+                lines += [f"print {mos}[vds] {mos}[vdsat] {mos}[id] > op_{key}.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def runs_of(label):
+    """(key, code, gsm) of every code and mode that one OTA runs through."""
+    modes = {"wcdma": MODES["wcdma"]} if label == REPLICA else MODES
+    return [(f"{label}{suffix}_c{code}", code, mode == "gsm") for mode, suffix in modes.items() for code in CODES]
 
 
 def load(folder, run, label):
@@ -196,8 +207,7 @@ def main():
         if not clean[f"stab_{label}.sp"]:
             problems.append(f"{label}: ngspice failed, see stab_{label}.log")
             continue
-        for code in CODES:
-            key = f"{label}_c{code}"
+        for key, _, _ in runs_of(label):
             try:
                 figures |= loop_figures(folder, key)
                 figures[f"tail_margin_{key}_mv"] = tail_margin(folder, key)
@@ -211,13 +221,14 @@ def main():
             print(f"stab: {problem}", file=sys.stderr)
         sys.exit(1)
 
-    # Report the least of every OTA over the codes, and where it falls
-    keys = [f"{label}_c{code}" for label, *_ in TARGETS for code in CODES]
-    for name, figure in (("pm_ota_deg", "pm_ota_{}_deg"), ("pm_cmfb_deg", "pm_cmfb_{}_deg"),
-                         ("tail_margin_mv", "tail_margin_{}_mv")):
-        worst = min(keys, key=lambda key: figures[figure.format(key)])
-        print(f"stab: least {name} at {worst.replace('_c', ', code ')}", flush=True)
-        print(f"{name} = {figures[figure.format(worst)]:.4g}")
+    # Report the least of every OTA over the codes of each mode, and where it falls
+    for mode, suffix in MODES.items():
+        keys = [key for label, *_ in TARGETS for key, _, gsm in runs_of(label) if gsm == (mode == "gsm")]
+        for name, figure in ((f"pm_ota{suffix}_deg", "pm_ota_{}_deg"), (f"pm_cmfb{suffix}_deg", "pm_cmfb_{}_deg"),
+                             (f"tail_margin{suffix}_mv", "tail_margin_{}_mv")):
+            worst = min(keys, key=lambda key: figures[figure.format(key)])
+            print(f"stab: least {name} at {worst.replace('_c', ', code ')}", flush=True)
+            print(f"{name} = {figures[figure.format(worst)]:.4g}")
     print(f"core_vg_ff = {fixture.drawn_core_ff(netlist):.4g}")
 
 
