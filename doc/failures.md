@@ -57,6 +57,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **`m` on a resistor unit.** `lakro_runit m=16` gave one unit's resistance, because the kit's res_high_po takes mult for mismatch only. R_rep's sixteenth is sixteen separate instances.
 - **Plate selects ahead of the steering pair.** The plate selects passed two inverters and the steering pair four stages into 0.26 pF, so the first select crossed 179 to 308 ps before the steering pair's last crossing (drivers deck at the three corners), and part of the plate's charge was drawn from the taps while the replica still integrated. Read afterwards from the waveforms of the cal runs of revision fea4e7d, the plate step came out up to 10% short at tt and up to 18% short at fast_hot. Four inverters ahead of each select, two of them with 0.5 um gates and a wider PMOS in the first to keep rise and fall matched, now delay the selects by 107 to 230 ps behind the steering pair. Two minimum inverters ahead of the select stage were not enough (still 38 to 48 ps early), and one and then two 0.5 um stages gave 115 and 64 ps between rise and fall at slow_cold, over the 50 ps row, until the first stage's PMOS was widened to 1.6 um (32 ps).
 - **Replica bias line.** 10 uA pulling the line down from vdd took about 16 cycles at slow_cold. A boost that stops once a copy of the OTA's diode conducts brings it to 9 cycles.
+- **Narrow bias fingers.** Splitting each 5.6 um filter line into four 1.4 um fingers, so that three can be switched off in GSM, gave 8.37 uA in place of 10.04 uA at tt, because a narrow finger's threshold differs from that of the 5.6 um reference diode. The reference diode and the replica line now use the same fingers on the same source switches, and a line gives 10.03 uA.
 
 ## Drawn integrator core
 
@@ -73,6 +74,9 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 - **A Miller capacitor on the other side of its nulling resistor.** This was to be the planted compensation fault, but the series RC is the same either way (66.3 and 56.3 deg at tt before and after, schematic). The planted fault shorts the nulling resistors in both views instead.
 - **Extraction order from build to build.** Magic writes the core's capacitors in an order that changes from one build to the next, with the same elements and values. ngspice's rounding follows the order of the elements, and the calibration transient carried the difference into its figures: plate_shift read 7.18% and 9.05% at slow_cold, and the trip code moved by 0.004 step, from two builds of one commit. `layout/extract_merged.py` now writes the merged devices and the capacitors in one sorted order and names the capacitors in that order, and a test extracts the core twice and compares the two files byte for byte.
 - **Extraction for the channel.** Magic's netlist has 429 devices (229 MOS with dummies, 196 MIM units, 4 resistors). The merged extraction (`layout/extract_merged.py`) has 52 and keeps every capacitor (2081.5 fF); one core deck runs in 1.2 s against 3.7 s, with margins within 0.2 deg.
+- **Gate stubs between short gates.** The first drawing of the GSM nulling switch put gate stubs between its 0.15 um gates, which shorted the far strips to `gsmb`, and LVS showed `gsmb` on the Miller capacitors' top plates. The gate bar now leaves in li to a via stack at the row end, inside the ring, as the bank switches do.
+- **Core bench on the flat extraction.** The GSM banks of the core's own bench were unknown subcircuits, because the extracted core does not define `lakro_capbank`. The bench includes the bank and the bias from their schematics when the netlist lacks them.
+- **Margin at fast_hot with the first nulling segment at l = 2.** The schematic gave 57.0 deg, and extraction had taken 3.6 deg from the earlier core, so the drawn core would have landed near 53.4 deg against the 55 deg aim. The first segment is l = 2.5 (607 ohm), for 56.9 deg on the extraction.
 
 ## Testbenches
 
@@ -84,6 +88,8 @@ Figures of this section come from the drawn core's own bench (`core`, the extrac
 - **Less-than in the control language.** `let early = a < b ? a : b` in the drivers deck read `<` as a redirection and left the vector undefined. The deck uses `lt`.
 - **A low decision below ground.** With the comparator's three-stage output inverters, dec settled at -7 nV at slow_cold, and the comparator decks, which took any negative reading for the -1 that a failed measure leaves, stopped with "no decision read". They now take only a reading below -0.5 V as missing. In the same run the decision-time check at slow_cold counted a crossing of dec at the first strobe, because the operating point had left the NAND latch at 0.81 V, half the supply. It now counts from the second strobe.
 - **Comparator bench artefacts.** An input step 12 ns before the strobe showed a false 4.3 mV, and a trip referred to the source behind 100 ohm a false 0.8 mV. The bench follows the reset, integrate and hold sequence and reads the trip at the replica nodes.
+- **Resistor scale on the body alone.** The resistor-scale runs scaled only res_high_po's sheet resistance. The head, about 160 of a unit's 1023 ohm with a factor of its own, stayed, so "0.8 and 1.2" were 0.831 and 1.169 of each unit and the codes found were 20 and 6. Body and head now scale together, the bench measures one unit and stops beyond 0.5%, and the codes are 22 and 5.
+- **Loops at the nominal code only.** The stability bench held code 12 and returned the output's common mode to an ideal 0.5 V, while the channel runs at code 4 at slow_cold and 24 at fast_hot. At codes 0 and 31 on the channel's own load, integrator 4 at code 31 sets both rows, 2.2 deg lower at fast_hot than at code 12.
 
 ## Model, logic modes and flow
 

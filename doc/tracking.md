@@ -25,3 +25,5 @@ The model bench measures the unit resistor and the extracted bank at code 12 at 
 | Replica's trip less the R C code | +0.12 | -0.38 | 0.50 step |
 
 Both move the same way, and the filter moves more than twice as far as the replica, so most of the drift comes from the filter's corner not following R C from corner to corner. The finite bandwidth accounts for about 0.3 step of the filter's 1.29, by the first trial. The rest is not traced yet, and no circuit change for it has been tried.
+
+The OTA's DC gain falls from 896 at slow_cold to 472 at fast_hot (model bench, same run), and on the replica's static transfer at fast_hot it is about 396 at balance and 262 at the decision, a static charge error of about 0.5% (a deck with 10 Mohm of DC feedback on each side of the replica, revision 2d595f2). A finite gain takes charge from the replica and damps every leapfrog integrator, and both grow towards fast_hot, so the DC gain is the next candidate for the filter's part. It has not been tried.
