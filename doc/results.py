@@ -61,6 +61,8 @@ ROWS = [
      "project"),
     ("Extracted capacitance on integrator 1's virtual ground", "lakro", "drawn_core", "fF", 1, "nominal",
      "1 min", "project"),
+    ("Replica output Vds - Vdsat at the decisions, every sample", "lakro", "replica_headroom", "mV", 1, "samples",
+     "30 min", "project"),
 ]
 
 

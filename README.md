@@ -15,6 +15,7 @@ A passive real pole at the input is followed by a fourth-order opamp-RC leapfrog
                   +-- thh, thl --[CHOP]--[R_rep, STEERING]--[REPLICA INT]--+
                   +-- plate taps ------------[PLATE MUX]--------^          |
                   +-- thh, thl --[CHOP]--------------------------[SUMS]--[STRONGARM]-- dec
+ gsm --> [DRIVERS] --> OTA nulling segments, bias fingers
  clk, rst_n, use_ext, code_ext[4:0] --> [SEARCH LOGIC] -- code[4:0] --> [DRIVERS] --> every bank
                                -- rep_rst rep_int chop strobe cal_en plate[6:0] --> [DRIVERS] --> replica, comparator
  [BIAS: beta multiplier with start-up] --> every OTA
@@ -45,7 +46,7 @@ Three targets are not part of CI, and their last results are recorded in the doc
 | outp, outn | out | differential output at vcm, into 1 pF per side and 50 kohm differential |
 | vref | in | 1.2 V from 100 ohm, present whenever the filter runs |
 | vcm | out | 5/12 of vref (0.50 V), high impedance, for the driving stage |
-| gsm | in | static mode pin, low for the 2.0 MHz WCDMA bandwidth |
+| gsm | in | static mode pin, hold low (the GSM bandwidth is not complete) |
 | clk | in | 26 MHz reference clock (to the search logic) |
 | rst_n | in | active low, its release starts a calibration |
 | use_ext | in | after done, high puts code_ext on every bank, low the code found |
@@ -60,6 +61,8 @@ Three targets are not part of CI, and their last results are recorded in the doc
 Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold), and keep the clock running. The logic waits 16 cycles for the replica OTA and then runs two passes of 7 trials. In each trial the trial code goes to every bank, the replica integrates vref through R_rep for exactly one clock period, and the latch decides on the falling edge in the middle of the hold cycle. Five trials find the whole code and two fractional trials, which inject a half and then a quarter or three quarters of a step of charge, give each pass a 7-bit result. The second pass swaps the replica input, the thresholds and the plate step, so offsets enter the two passes with opposite signs, and the code is min((S + 4) >> 3, 31) of the sum S of both results. done rises on the 61st rising edge after the release (2.35 us), cal_en falls, the replica stops, and every bank holds the code until the next reset. While rst_n is low, done is low and the banks hold code 12, the nominal, so an uncalibrated channel sits near its typical corner.
 
 ## Modes
+
+The static pin gsm is the mode pin of a GSM bandwidth (a 100 kHz corner from the same code), which is built only in part: gsm high puts the four filter OTAs at a quarter of their current and switches a second nulling segment into each, but the channel has no GSM resistor segments or added banks yet, so its corner stays near 2 MHz. Hold gsm low. The GSM benches and their open items are listed under Open items.
 
 Once done is high, use_ext high puts code_ext on every bank one clock edge later, and use_ext low puts back the code found. During a search the banks follow the search whatever use_ext says, because an external code on the replica's bank would make every trial keep its bit. The datasheet gives the timing.
 
@@ -127,7 +130,7 @@ The last `.ci/run`, of revision 7f5fa64 from a fresh clone with an empty HOME, t
 
 ## Open items
 
-Items that are not met are listed in `signoff/pending`, which CI prints. Of the specification's rows only `logic_offset` is open. It carries the records of its three attempts as `out_of_reach`, because no search of this kind meets a half-step bound with any nonzero comparator offset (design review, finding F2), and it stays printed as unmet with its best figure (2 of 808 cases, 0.508 step). `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground, which the schematic does not have. The latch's offset (21.7 mV at 3 sigma against its 5 mV target) and the OTA's noise (6.39 nV/rtHz white, 161 kHz 1/f corner, against 5 nV/rtHz and 30 kHz) miss their design targets, and the channel still meets its rows.
+Items that are not met are listed in `signoff/pending`, which CI prints. Of the specification's rows only `logic_offset` is open. It carries the records of its three attempts as `out_of_reach`, because no search of this kind meets a half-step bound with any nonzero comparator offset (design review, finding F2), and it stays printed as unmet with its best figure (2 of 808 cases, 0.508 step). `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground, which the schematic does not have. The latch's offset (21.7 mV at 3 sigma against its 5 mV target) and the OTA's noise (6.39 nV/rtHz white, 161 kHz 1/f corner, against 5 nV/rtHz and 30 kHz) miss their design targets, and the channel still meets its rows. The GSM bandwidth is open: its OTA bias, nulling segments, mode driver and benches are in place, while its resistor segments and added banks are not in the channel yet, so its rows are listed and not written. The replica and the filter drift apart by about 0.9 code step from slow_cold to fast_hot, and `doc/tracking.md` gives the trials that split that drift.
 
 ## Layout of the repository
 

@@ -39,6 +39,7 @@ Every capacitor of the channel, the replica's included, is the same bank: 28 fix
 | code_ext[4:0] | input | external code, used only after done while use_ext is high |
 | done | output | high once the code is found |
 | code[4:0] | output | the code on the banks |
+| gsm | input | static; hold low. High puts the filter OTAs at a quarter of their current for a GSM bandwidth that is not complete |
 
 The analog channel is the subcircuit `lakro_top` in `circuit/lakro_top.spice`, and the search logic is the module `lakro_cal` in `rtl/lakro_cal.sv`. clk, rst_n, use_ext, code_ext, done and code are ports of `lakro_cal`. The two are joined by the logic lines `l_rst`, `l_int`, `l_chop`, `l_strobe`, `l_calen`, `l_c0` to `l_c4` and `l_plate0` to `l_plate6` (from the logic's outputs to `lakro_top`) and `dec` (the latch's decision, to the logic's `cmp` input).
 

@@ -11,6 +11,7 @@ Each entry is a block that did not work when it was first simulated, why, and wh
 - **Code range with the drawn core.** The drawn core adds about 202 fF across each bank at code 12 (130 fF between the fixed units' plates and 72 fF on the switched groups' top plates), so the channel with the schematic unit needed code 10.3 at tt and code 0.5 at res high, cap high and 85 C, the bottom of the range. sizing/filter.py takes that capacitance as `--core-extra` and gives a unit of 1023 ohm (l = 5.064 um), which brings the ideal code at tt back to 11.7.
 - **Replica and filter apart at the corners, drawn core.** With R_rep of 7 1/16 units, set on the schematic core, the trip minus the ideal code was -0.15 step at tt, -0.54 at slow_cold and +0.13 at fast_hot on the drawn core. At 7 1/32 units the spread was centred (+0.05, -0.40, +0.39), but slow_cold still calibrated to code 3 and 2.061 MHz, because a code step there is 3.1% of the corner against 1.9% at fast_hot. At 7 units (+0.19, -0.27, +0.63) slow_cold takes code 4 and 1.998 MHz and fast_hot stays at code 24 and 1.972 MHz. The spread itself, about 0.9 step from slow_cold to fast_hot, was not traced further. Finite OTA bandwidth raises the filter's corner and shortens the replica's charge, so it moves the two apart as the bandwidth falls, and it is the likely cause.
 - **Resistor chains in the unit cell file.** The composite resistors (half, 2, 4 ... 64 units) were first kept beside the unit in its cell file, and the whole-channel decks failed with unknown subcircuits because only the listed cell is taken from that file. They now live in a level of their own, `lakro_rchain`.
+- **First cut of the GSM signal path.** Every leapfrog resistor and the pole resistor got a GSM segment of the same unit at its virtual-ground end, bridged in WCDMA by a switch of 1.20% of the resistor (the replica's own fraction for its chop and steering switches), and integrators 2 to 4 three more banks through a mode switch. With R_rep and the unit unchanged the trip sat +0.63 step from the ideal code at tt, because the switches lengthen every leapfrog resistor while the replica already carried its own, so R_rep took the same fraction (7 1/12 units) and the unit was trimmed to 4.960 um (2.002 MHz at code 12, 99.9 kHz in GSM). With the added banks' switches open in WCDMA their plates drifted towards 0 V and followed the outputs below vss, and HD3 at tt fell from -82.3 to -76.6 dBc; weak keepers to vcm brought it to -79.8 dBc. That version failed at the corners: the calibration transient's operating point did not converge at slow_cold, and at fast_hot the replica's drift from strobe to registering edge read 0.15 mV and its output headroom 18 mV. Both came from the keepers, which tie vcm, the replica's and every CMFB's reference, to six floating plates: without them the nominal calibration converges at slow_cold (code 4, 2.009 MHz) and at fast_hot reads 0.016 mV of drift and 81.5 mV of headroom (cal_crossed, extracted cores). The path is kept out of the channel until the plates have a level of their own and the whole sign-off has run with it.
 
 ## OTA
 
