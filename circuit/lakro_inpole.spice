@@ -20,10 +20,10 @@ xmpn1 mpn mpn1 vss lakro_r32
 xmpn2 mpn1 mpn2 vss lakro_r16
 xmpn3 mpn2 mpn3 vss lakro_r2
 xmpn4 mpn3 polen vss lakro_runit
-xswpp mpp gsmb polep vss sky130_fd_pr__nfet_01v8_lvt w=90.83 l=0.15 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6 $ 13 ohm, 0.5% of Rs + Rp
-xswppp mpp gsm polep vdd sky130_fd_pr__pfet_01v8_lvt w=90.83 l=0.35 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6
-xswpn mpn gsmb polen vss sky130_fd_pr__nfet_01v8_lvt w=90.83 l=0.15 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6
-xswpnp mpn gsm polen vdd sky130_fd_pr__pfet_01v8_lvt w=90.83 l=0.35 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6
+xswpp mpp gsmb polep vss sky130_fd_pr__nfet_01v8_lvt w=90.84 l=0.15 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6 $ 13 ohm, 0.5% of Rs + Rp
+xswppp mpp gsm polep vdd sky130_fd_pr__pfet_01v8_lvt w=90.84 l=0.35 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6
+xswpn mpn gsmb polen vss sky130_fd_pr__nfet_01v8_lvt w=90.84 l=0.15 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6
+xswpnp mpn gsm polen vdd sky130_fd_pr__pfet_01v8_lvt w=90.84 l=0.35 nf=11 ad=14.37 as=14.37 pd=102.6 ps=102.6
 
 * Grounded banks, twelve of each unit, so the switches sit at 0 V
 xbankp polep d0 d1 d2 d3 d4 vss lakro_polebank

@@ -26,8 +26,8 @@ xm1inp3 m1inp2 vinp1 vss lakro_runit
 xm1inn1 m1inn m1inn1 vss lakro_r32
 xm1inn2 m1inn1 m1inn2 vss lakro_r16
 xm1inn3 m1inn2 vinn1 vss lakro_runit
-xsw1inp m1inp gsmb vinp1 vss sky130_fd_pr__nfet_01v8_lvt w=39.76 l=0.15 nf=5 ad=6.918 as=6.918 pd=49.45 ps=49.45 $ 30 ohm, 1.19% of 2.5 units like the replica's switches of R_rep
-xsw1inn m1inn gsmb vinn1 vss sky130_fd_pr__nfet_01v8_lvt w=39.76 l=0.15 nf=5 ad=6.918 as=6.918 pd=49.45 ps=49.45
+xsw1inp m1inp gsmb vinp1 vss sky130_fd_pr__nfet_01v8_lvt w=39.43 l=0.15 nf=5 ad=6.861 as=6.861 pd=49.06 ps=49.06 $ 30 ohm, 1.20% of 2.5 units like the replica's switches of R_rep
+xsw1inn m1inn gsmb vinn1 vss sky130_fd_pr__nfet_01v8_lvt w=39.43 l=0.15 nf=5 ad=6.861 as=6.861 pd=49.06 ps=49.06
 
 * Damping of integrator 1, 7.5 units, 154 in GSM
 xr11p1 voutn1 r11p1 vss lakro_r4
@@ -48,8 +48,8 @@ xm11n1 m11n m11n1 vss lakro_r128
 xm11n2 m11n1 m11n2 vss lakro_r16
 xm11n3 m11n2 m11n3 vss lakro_r2
 xm11n4 m11n3 vinn1 vss lakro_rhalf
-xsw11p m11p gsmb vinp1 vss sky130_fd_pr__nfet_01v8_lvt w=13.25 l=0.15 nf=3 ad=2.562 as=2.562 pd=18.83 ps=18.83 $ 90 ohm, 1.19% of 7.5 units like the replica's switches of R_rep
-xsw11n m11n gsmb vinn1 vss sky130_fd_pr__nfet_01v8_lvt w=13.25 l=0.15 nf=3 ad=2.562 as=2.562 pd=18.83 ps=18.83
+xsw11p m11p gsmb vinp1 vss sky130_fd_pr__nfet_01v8_lvt w=13.14 l=0.15 nf=3 ad=2.54 as=2.54 pd=18.68 ps=18.68 $ 90 ohm, 1.20% of 7.5 units like the replica's switches of R_rep
+xsw11n m11n gsmb vinn1 vss sky130_fd_pr__nfet_01v8_lvt w=13.14 l=0.15 nf=3 ad=2.54 as=2.54 pd=18.68 ps=18.68
 
 * Integrator 2 back to 1, 10.5 units, 216 in GSM
 xr12p1 voutn2 r12p1 vss lakro_r8
@@ -72,8 +72,8 @@ xm12n3 m12n2 m12n3 vss lakro_r8
 xm12n4 m12n3 m12n4 vss lakro_r4
 xm12n5 m12n4 m12n5 vss lakro_runit
 xm12n6 m12n5 vinn1 vss lakro_rhalf
-xsw12p m12p gsmb vinp1 vss sky130_fd_pr__nfet_01v8_lvt w=9.47 l=0.15 nf=1 ad=2.746 as=2.746 pd=19.52 ps=19.52 $ 125 ohm, 1.19% of 10.5 units like the replica's switches of R_rep
-xsw12n m12n gsmb vinn1 vss sky130_fd_pr__nfet_01v8_lvt w=9.47 l=0.15 nf=1 ad=2.746 as=2.746 pd=19.52 ps=19.52
+xsw12p m12p gsmb vinp1 vss sky130_fd_pr__nfet_01v8_lvt w=9.39 l=0.15 nf=1 ad=2.723 as=2.723 pd=19.36 ps=19.36 $ 126 ohm, 1.20% of 10.5 units like the replica's switches of R_rep
+xsw12n m12n gsmb vinn1 vss sky130_fd_pr__nfet_01v8_lvt w=9.39 l=0.15 nf=1 ad=2.723 as=2.723 pd=19.36 ps=19.36
 
 * Integrator 1 to 2, 13 units, 67 in GSM
 xr21p1 voutp1 r21p1 vss lakro_r8
@@ -92,8 +92,8 @@ xm21n1 m21n m21n1 vss lakro_r32
 xm21n2 m21n1 m21n2 vss lakro_r16
 xm21n3 m21n2 m21n3 vss lakro_r4
 xm21n4 m21n3 vinn2 vss lakro_r2
-xsw21p m21p gsmb vinp2 vss sky130_fd_pr__nfet_01v8_lvt w=7.65 l=0.15 nf=1 ad=2.219 as=2.219 pd=15.88 ps=15.88 $ 155 ohm, 1.19% of 13 units like the replica's switches of R_rep
-xsw21n m21n gsmb vinn2 vss sky130_fd_pr__nfet_01v8_lvt w=7.65 l=0.15 nf=1 ad=2.219 as=2.219 pd=15.88 ps=15.88
+xsw21p m21p gsmb vinp2 vss sky130_fd_pr__nfet_01v8_lvt w=7.58 l=0.15 nf=1 ad=2.198 as=2.198 pd=15.74 ps=15.74 $ 157 ohm, 1.20% of 13 units like the replica's switches of R_rep
+xsw21n m21n gsmb vinn2 vss sky130_fd_pr__nfet_01v8_lvt w=7.58 l=0.15 nf=1 ad=2.198 as=2.198 pd=15.74 ps=15.74
 
 * Integrator 3 back to 2, 26 units, 133.5 in GSM
 xr23p1 voutn3 r23p1 vss lakro_r16
@@ -116,8 +116,8 @@ xm23n3 m23n2 m23n3 vss lakro_r8
 xm23n4 m23n3 m23n4 vss lakro_r2
 xm23n5 m23n4 m23n5 vss lakro_runit
 xm23n6 m23n5 vinn2 vss lakro_rhalf
-xsw23p m23p gsmb vinp2 vss sky130_fd_pr__nfet_01v8_lvt w=3.82 l=0.15 nf=1 ad=1.108 as=1.108 pd=8.22 ps=8.22 $ 311 ohm, 1.19% of 26 units like the replica's switches of R_rep
-xsw23n m23n gsmb vinn2 vss sky130_fd_pr__nfet_01v8_lvt w=3.82 l=0.15 nf=1 ad=1.108 as=1.108 pd=8.22 ps=8.22
+xsw23p m23p gsmb vinp2 vss sky130_fd_pr__nfet_01v8_lvt w=3.79 l=0.15 nf=1 ad=1.099 as=1.099 pd=8.16 ps=8.16 $ 313 ohm, 1.20% of 26 units like the replica's switches of R_rep
+xsw23n m23n gsmb vinn2 vss sky130_fd_pr__nfet_01v8_lvt w=3.79 l=0.15 nf=1 ad=1.099 as=1.099 pd=8.16 ps=8.16
 
 * Integrator 2 to 3, 22.5 units, 115.5 in GSM
 xr32p1 voutp2 r32p1 vss lakro_r16
@@ -140,8 +140,8 @@ xm32n2 m32n1 m32n2 vss lakro_r16
 xm32n3 m32n2 m32n3 vss lakro_r8
 xm32n4 m32n3 m32n4 vss lakro_r4
 xm32n5 m32n4 vinn3 vss lakro_runit
-xsw32p m32p gsmb vinp3 vss sky130_fd_pr__nfet_01v8_lvt w=4.42 l=0.15 nf=1 ad=1.282 as=1.282 pd=9.42 ps=9.42 $ 269 ohm, 1.19% of 22.5 units like the replica's switches of R_rep
-xsw32n m32n gsmb vinn3 vss sky130_fd_pr__nfet_01v8_lvt w=4.42 l=0.15 nf=1 ad=1.282 as=1.282 pd=9.42 ps=9.42
+xsw32p m32p gsmb vinp3 vss sky130_fd_pr__nfet_01v8_lvt w=4.38 l=0.15 nf=1 ad=1.27 as=1.27 pd=9.34 ps=9.34 $ 271 ohm, 1.20% of 22.5 units like the replica's switches of R_rep
+xsw32n m32n gsmb vinn3 vss sky130_fd_pr__nfet_01v8_lvt w=4.38 l=0.15 nf=1 ad=1.27 as=1.27 pd=9.34 ps=9.34
 
 * Integrator 4 back to 3, 22.5 units, 115.5 in GSM
 xr34p1 outn r34p1 vss lakro_r16
@@ -164,8 +164,8 @@ xm34n2 m34n1 m34n2 vss lakro_r16
 xm34n3 m34n2 m34n3 vss lakro_r8
 xm34n4 m34n3 m34n4 vss lakro_r4
 xm34n5 m34n4 vinn3 vss lakro_runit
-xsw34p m34p gsmb vinp3 vss sky130_fd_pr__nfet_01v8_lvt w=4.42 l=0.15 nf=1 ad=1.282 as=1.282 pd=9.42 ps=9.42 $ 269 ohm, 1.19% of 22.5 units like the replica's switches of R_rep
-xsw34n m34n gsmb vinn3 vss sky130_fd_pr__nfet_01v8_lvt w=4.42 l=0.15 nf=1 ad=1.282 as=1.282 pd=9.42 ps=9.42
+xsw34p m34p gsmb vinp3 vss sky130_fd_pr__nfet_01v8_lvt w=4.38 l=0.15 nf=1 ad=1.27 as=1.27 pd=9.34 ps=9.34 $ 271 ohm, 1.20% of 22.5 units like the replica's switches of R_rep
+xsw34n m34n gsmb vinn3 vss sky130_fd_pr__nfet_01v8_lvt w=4.38 l=0.15 nf=1 ad=1.27 as=1.27 pd=9.34 ps=9.34
 
 * Integrator 3 to 4, 21 units, 108 in GSM
 xr43p1 voutp3 r43p1 vss lakro_r16
@@ -186,8 +186,8 @@ xm43n2 m43n1 m43n2 vss lakro_r16
 xm43n3 m43n2 m43n3 vss lakro_r4
 xm43n4 m43n3 m43n4 vss lakro_r2
 xm43n5 m43n4 vinn4 vss lakro_runit
-xsw43p m43p gsmb vinp4 vss sky130_fd_pr__nfet_01v8_lvt w=4.73 l=0.15 nf=1 ad=1.372 as=1.372 pd=10.04 ps=10.04 $ 251 ohm, 1.19% of 21 units like the replica's switches of R_rep
-xsw43n m43n gsmb vinn4 vss sky130_fd_pr__nfet_01v8_lvt w=4.73 l=0.15 nf=1 ad=1.372 as=1.372 pd=10.04 ps=10.04
+xsw43p m43p gsmb vinp4 vss sky130_fd_pr__nfet_01v8_lvt w=4.69 l=0.15 nf=1 ad=1.36 as=1.36 pd=9.96 ps=9.96 $ 253 ohm, 1.20% of 21 units like the replica's switches of R_rep
+xsw43n m43n gsmb vinn4 vss sky130_fd_pr__nfet_01v8_lvt w=4.69 l=0.15 nf=1 ad=1.36 as=1.36 pd=9.96 ps=9.96
 
 * Damping of integrator 4, 73.5 units, 378 in GSM
 xr44p1 outn r44p1 vss lakro_r64
@@ -208,8 +208,8 @@ xm44n1 m44n m44n1 vss lakro_r256
 xm44n2 m44n1 m44n2 vss lakro_r32
 xm44n3 m44n2 m44n3 vss lakro_r16
 xm44n4 m44n3 vinn4 vss lakro_rhalf
-xsw44p m44p gsmb vinp4 vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ 880 ohm, 1.19% of 73.5 units like the replica's switches of R_rep
-xsw44n m44n gsmb vinn4 vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=0.15 nf=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
+xsw44p m44p gsmb vinp4 vss sky130_fd_pr__nfet_01v8_lvt w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 $ 886 ohm, 1.20% of 73.5 units like the replica's switches of R_rep
+xsw44n m44n gsmb vinn4 vss sky130_fd_pr__nfet_01v8_lvt w=1.34 l=0.15 nf=1 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
 
 * Added banks of integrators 2 to 4, three banks of the code a side, switched in for GSM
 xgb2p voutn2 gb2p d0 d1 d2 d3 d4 vss lakro_capbank mult=3

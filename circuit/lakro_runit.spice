@@ -7,5 +7,5 @@
 * transistor channel's measured offset from that model, the channel lands at 2.0 MHz at code 12
 * in WCDMA.
 .subckt lakro_runit a b vss
-xr a b vss sky130_fd_pr__res_high_po w=2 l=4.961
+xr a b vss sky130_fd_pr__res_high_po w=2 l=4.960
 .ends lakro_runit

@@ -332,11 +332,12 @@ def kit_passives(lengths=(2.0, 4.0, 6.0, 8.0, 10.0)):
     return np.polyfit(lengths, resistance, 1), np.polyfit(lengths, capacitance, 1)
 
 
-def kit_switches():
+def kit_switches(length):
     """Replica's switch fraction of R_rep, and one-micron switches at the virtual ground's 0.5 V.
 
-    The replica's chop and steering switches, R_rep and the ladder come from their own netlists. The
-    virtual grounds sit at the vcm tap through ideal followers, as the replica's OTA holds them.
+    The replica's chop and steering switches, R_rep and the ladder come from their own netlists, with
+    the unit at the given length. The virtual grounds sit at the vcm tap through ideal followers, as
+    the replica's OTA holds them.
     """
     replica = (ROOT / "circuit" / "lakro_replica.spice").read_text()
     cards = [line for line in replica.splitlines()
@@ -344,7 +345,8 @@ def kit_switches():
     if len(cards) != len(REPLICA_SERIES + REPLICA_OFF + REPLICA_RESISTOR):
         raise RuntimeError("lakro_replica.spice lacks some of its chop, steering or R_rep devices")
     lines = ["* replica switches and mode switches", f".lib {LIB} tt", ".temp 27"]
-    lines += [f".include {ROOT / 'circuit' / name}.spice" for name in ("lakro_runit", "lakro_rchain", "lakro_ladder")]
+    lines += [".subckt lakro_runit a b vss", f"xr a b vss sky130_fd_pr__res_high_po w={UNIT_WIDTH} l={length:.3f}", ".ends"]
+    lines += [f".include {ROOT / 'circuit' / name}.spice" for name in ("lakro_rchain", "lakro_ladder")]
     lines += [f"vsup vdd 0 {VDD}", "vref vref 0 1.2", "xlad vref vcm thh thl plus1 plus2 plus3 minus1 minus2 minus3 0 lakro_ladder",
               "vchop chop 0 0", f"vchopb chopb 0 {VDD}", f"vint rep_int 0 {VDD}", "vintb rep_intb 0 0",
               "evinp vinp 0 vcm 0 1", "evinn vinn 0 vcm 0 1", "vss vss 0 0"]
@@ -467,7 +469,7 @@ def main():
     # Kit: unit resistor and its substrate capacitance, replica's switch fraction, switch devices
     print("simulating the resistor unit and the switches at tt, 27 C", flush=True)
     resistance_fit, capacitance_fit = kit_passives()
-    kit = kit_switches()
+    kit = kit_switches(unit_geometry(r_unit, resistance_fit)[0])
     fraction = (kit["fraction_p"] + kit["fraction_n"]) / 2
     print(f"replica: chop and steering switches {kit['fraction_p'] * 100:.3f}% of R_rep on side p (upper tap), "
           f"{kit['fraction_n'] * 100:.3f}% on side n, {fraction * 100:.3f}% mean")
@@ -521,12 +523,17 @@ def main():
         previous = corner
     full = steps[-1][1]
 
-    # Predistort the unit for every WCDMA shift, then trim the GSM strings on it, twice over
+    # Predistort the unit for every WCDMA shift, then trim the GSM strings on it, twice over; the
+    # replica's switch fraction follows the unit, so it is taken again at the trimmed length
     for _ in range(2):
         full = predistort(full, strings, sized, resistance_fit, capacitance_fit, options.channel_shift)
         gsm_full = full.copy(gbw=options.gsm_gbw)
         trim, corner, strings, error = trim_gsm(gsm_full, units, sized, options.gsm_shift)
+        kit |= kit_switches(unit_geometry(full.r_unit, resistance_fit)[0])
+        fraction = (kit["fraction_p"] + kit["fraction_n"]) / 2
     full = predistort(full, strings, sized, resistance_fit, capacitance_fit, options.channel_shift)
+    print(f"replica at the trimmed unit: switches {kit['fraction_p'] * 100:.3f}% of R_rep on side p, "
+          f"{kit['fraction_n'] * 100:.3f}% on side n, {fraction * 100:.3f}% mean")
     gsm_full = full.copy(gbw=options.gsm_gbw)
     gsm_final, cards = sized(gsm_full, strings)
     r_unit_final = full.r_unit
@@ -534,6 +541,11 @@ def main():
     print(f"predistorted unit {r_unit_final:.1f} ohm (x{r_unit_final / r_unit:.4f}): WCDMA corner {model / 1e6:.4f} MHz "
           f"at code 12 here, {model * (1 + options.channel_shift) / 1e6:.4f} MHz with the transistors' "
           f"{options.channel_shift * 100:+.2f}%")
+    bare = full.copy(segment_cap=False)
+    with_otas = corner_of(full) / corner_of(bare) - 1
+    ideal_otas = corner_of(full.copy(gbw=None)) / corner_of(bare.copy(gbw=None)) - 1
+    print(f"shorted segments and switches on the virtual grounds: {with_otas * 100:+.2f}% with the OTAs, "
+          f"{ideal_otas * 100:+.2f}% with ideal OTAs")
     passband = abs(response(full, "wcdma", [1e3])[0])
     noise = resistor_noise(full) * np.sqrt(2)
     print(f"passband gain {20 * np.log10(passband):+.2f} dB, resistor noise {noise * 1e6:.1f} uVrms from 1 kHz to 2 MHz")
