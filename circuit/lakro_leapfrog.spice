@@ -227,17 +227,6 @@ xgs3n gb3n gsm vinn3 vss sky130_fd_pr__nfet_01v8_lvt w=6.64 l=0.15 nf=1 ad=1.926
 xgs4p gb4p gsm vinp4 vss sky130_fd_pr__nfet_01v8_lvt w=6.64 l=0.15 nf=1 ad=1.926 as=1.926 pd=13.86 ps=13.86
 xgs4n gb4n gsm vinn4 vss sky130_fd_pr__nfet_01v8_lvt w=6.64 l=0.15 nf=1 ad=1.926 as=1.926 pd=13.86 ps=13.86
 
-* Keepers of the added banks' plates at vcm in WCDMA
-* With its switch open, an added bank's plate follows the output about a level that leakage pulls
-* to 0 V, where each trough would take it below vss and turn its switch on. A weak keeper holds the
-* level at vcm, so the plate stays between 0.25 and 0.75 V.
-xgk2p gb2p gsmb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 345 kohm, 65 times the three banks' 5.3 kohm at 2 MHz
-xgk2n gb2n gsmb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgk3p gb3p gsmb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgk3n gb3n gsmb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgk4p gb4p gsmb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgk4n gb4n gsmb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * Plates of the added banks, 1.2 fF a unit of metal3 on the outputs
 cgb2p voutn2 vss 212.4f
 cgb2n voutp2 vss 212.4f
