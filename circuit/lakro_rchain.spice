@@ -41,31 +41,3 @@ xr2 m b vss lakro_r16
 xr1 a m vss lakro_r32
 xr2 m b vss lakro_r32
 .ends lakro_r64
-
-* One hundred twenty-eight units
-.subckt lakro_r128 a b vss
-xr1 a m vss lakro_r64
-xr2 m b vss lakro_r64
-.ends lakro_r128
-
-* Two hundred fifty-six units
-.subckt lakro_r256 a b vss
-xr1 a m vss lakro_r128
-xr2 m b vss lakro_r128
-.ends lakro_r256
-
-* A twelfth of a unit
-.subckt lakro_rtwelfth a b vss
-xr1 a b vss lakro_runit
-xr2 a b vss lakro_runit
-xr3 a b vss lakro_runit
-xr4 a b vss lakro_runit
-xr5 a b vss lakro_runit
-xr6 a b vss lakro_runit
-xr7 a b vss lakro_runit
-xr8 a b vss lakro_runit
-xr9 a b vss lakro_runit
-xr10 a b vss lakro_runit
-xr11 a b vss lakro_runit
-xr12 a b vss lakro_runit
-.ends lakro_rtwelfth

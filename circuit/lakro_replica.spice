@@ -16,21 +16,17 @@ xchpp2 thl chopb rinp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=6.96 a
 xchnn2 thh chop rinn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=6.96 as=6.96 pd=47.5 ps=47.5
 xchnp2 thh chopb rinn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=6.96 as=6.96 pd=47.5 ps=47.5
 
-* R_rep, 7 1/12 units per side
+* R_rep, 7 units per side
 * Set from the replica's trip with the drawn core. The OTA's finite bandwidth and the bank
 * parasitics leave the charge short of the ideal, so R_rep sits below T / C(12). The trip then
 * lies a quarter step below the ideal code at slow_cold and half a step above it at fast_hot,
-* which balances the corner error there, where a code step is 3.1% and 1.9%. The last twelfth
-* matches the leapfrog's mode switches, which add the chop and steering switches' 1.19% of R_rep
-* to every leapfrog resistor, so the trip keeps its place against the filter.
+* which balances the corner error there, where a code step is 3.1% and 1.9%.
 xrrepp1 rinp rrp1 vss lakro_r4
 xrrepp2 rrp1 rrp2 vss lakro_r2
-xrrepp3 rrp2 rrp3 vss lakro_runit
-xrrepp4 rrp3 rxp vss lakro_rtwelfth
+xrrepp3 rrp2 rxp vss lakro_runit
 xrrepn1 rinn rrn1 vss lakro_r4
 xrrepn2 rrn1 rrn2 vss lakro_r2
-xrrepn3 rrn2 rrn3 vss lakro_runit
-xrrepn4 rrn3 rxn vss lakro_rtwelfth
+xrrepn3 rrn2 rxn vss lakro_runit
 
 * Steering pair, into the virtual grounds while integrating
 xstpn rxp rep_int vinp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.6 ps=30.6

@@ -11,7 +11,7 @@ FIXED = 28
 NOMINAL_CODE = 12
 CODES = 31
 TNOM = 30.0
-UNIT_RESISTOR = (2.0, 4.960)
+UNIT_RESISTOR = (2.0, 5.064)
 HEAD = 345.8312
 
 # Conditions: name, resistor corner, capacitor corner, temperature, resistor scale
