@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-from plotting import PlotError, guarded  # noqa: E402
+from plotting import PlotError, guarded, write_block  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 SAMPLES = 8
@@ -132,12 +132,7 @@ def main():
     if "transistor_iip3_dbv" not in iip3:
         raise PlotError(f"{arguments.iip3} has no transistor_iip3_dbv")
     table = markdown(rows(Runs(arguments.runs), iip3))
-    text = arguments.datasheet.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise PlotError(f"{arguments.datasheet} has no single characteristics block")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    arguments.datasheet.write_text(f"{head}{BEGIN}\n{table}\n{END}{tail}")
+    write_block(arguments.datasheet, BEGIN, END, table)
     print(f"wrote the characteristics of {arguments.runs} into {arguments.datasheet}")
 
 

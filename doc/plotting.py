@@ -25,6 +25,16 @@ def netlist_kind(folder, bench):
     return "extracted core" if drawn_core_ff(checked(folder / "cells.spice", bench)) > 0 else "schematic core"
 
 
+def write_block(path, begin, end, table):
+    """Put a table between the file's two markers, which must each stand exactly once."""
+    text = path.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise PlotError(f"{path} has no single block between {begin} and {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    path.write_text(f"{head}{begin}\n{table}\n{end}{tail}")
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path)

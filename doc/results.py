@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-from plotting import PlotError, guarded  # noqa: E402
+from plotting import PlotError, guarded, write_block  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 BEGIN = "<!-- results: written by doc/results.py from the values of the last signoff run, do not edit by hand -->"
@@ -125,12 +125,7 @@ def main():
 
     configurations = {name: values(arguments.runs / name) for name in ("lakro", "intcore")}
     table = markdown(configurations)
-    text = arguments.readme.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise PlotError(f"{arguments.readme} has no single results block")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    arguments.readme.write_text(f"{head}{BEGIN}\n{table}\n{END}{tail}")
+    write_block(arguments.readme, BEGIN, END, table)
     print(f"wrote the results of {arguments.runs} into {arguments.readme}")
 
 
