@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before the design started, and a second reading added three cases (R1 to R3). A third reading of the plan as changed for the offset averaging, the external-code mode, the drawn core and the model added R4 to R10. The calibration as built with fractional trials was then read once more from scratch, against the specification and the changed plan, with hand calculation and a bit-level model of the search (F1 to F6). That reading left out the driver delays beyond stage counts, the sums' settling, the latch's kickback, the offsets of the replica OTA and the CMFB, the layout and the model. The sign-off as it landed was then measured for its cost and repeatability and read once more (S1 to S6). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs show now. Figures come from the ``.ci/run`` of revision f44a565 from a fresh clone, on the extracted layout of the integrator cores and the schematic of the other blocks, except where a row names another run.
+The plan was reviewed against the specification before the design started, and a second reading added three cases (R1 to R3). A third reading of the plan as changed for the offset averaging, the external-code mode, the drawn core and the model added R4 to R10. The calibration as built with fractional trials was then read once more from scratch, against the specification and the changed plan, with hand calculation and a bit-level model of the search (F1 to F6). That reading left out the driver delays beyond stage counts, the sums' settling, the latch's kickback, the offsets of the replica OTA and the CMFB, the layout and the model. The sign-off as it landed was then measured for its cost and repeatability and read once more (S1 to S6). The plan beyond the specification (the GSM mode and the I/Q pair) was reviewed (G1 to G6), and the landing after the faster sign-off was read once more, for its circuits (C1 to C4) and for what its benches show (V1 to V5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. The status column says what the runs show now. Figures come from the ``.ci/run`` of revision f44a565 from a fresh clone, on the extracted layout of the integrator cores and the schematic of the other blocks, except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,97 @@ The plan was reviewed against the specification before the design started, and a
      - Both were run again on the present circuits by hand.
      - ``signoff sim benches/crossed.toml cmp --corner tt --samples N`` and ``signoff sim benches/crossed.toml ota_noise --corner tt --samples 0``.
      - Run by hand. OTA: 6.39 nV/rtHz white and a 1/f corner of 161 kHz on the drawn core's extraction (revision 9296d5b). Latch: 21.7 mV at 3 sigma over 16 samples with the three-stage inverters (revision 6ca8b4b), against 21.8 mV with one stage (revision 5f5c92a). Open: both miss their design targets, and the logic bench still takes the offset as 13.3 mV (pending item ``offset_premise``).
+
+   * - G1
+     - Every GSM resistor twenty times longer makes each an RC line of its own: integrator 4's damping resistor of 1,470 units would lag about 20 deg at 100 kHz against 1 deg at 2 MHz in WCDMA, and the GSM corner would land far outside its 5%.
+     - blocker
+     - The factor of twenty is split. The pole resistor and the three resistors into integrator 1 grow twenty times, the resistors into integrators 2 to 4 five times (378 units at most), and integrators 2 to 4 gain three more banks of the same code through a mode switch. ``sizing/filter.py`` models every string as an RC line in both modes and trims the GSM strings in half units.
+     - ``corner_gsm`` at every corner, ``corner_gsm_mismatch`` with 8 samples at each, ``corner_gsm_rscale``; cal prints the GSM passband peaking.
+     - Open: the GSM signal path is not in the channel. Its first cut gave 99.9 kHz at code 12 at tt with the OTAs at full current, 0.003 dB of peaking and 60.5 dB at 400 kHz (scratch .ac), and its keepers failed the calibration at slow_cold and fast_hot (design failures); it is kept in the history (pending items ``gsm_signal_path`` and ``gsm_rows``).
+   * - G2
+     - At a quarter of the current the output stage's 1/gm rises above the nulling resistor, and the Miller zero moves into the right half plane, for a loss of 15 to 22 deg.
+     - major
+     - A second nulling segment of 1062 ohm in every OTA, bridged in WCDMA by an nfet_01v8_lvt switch, and the first segment lengthened to 607 ohm. The mode is a port of the drawn core, drawn with the same matching and checked in Magic and netgen.
+     - ``stab`` in both modes at codes 0 and 31 (rows ``phase_margin_ota_gsm`` and ``phase_margin_cmfb_gsm``), and the drawn core's own bench in both modes on the bias block.
+     - Met on the drawn core alone: at least 56.9 deg in both modes at every corner, with the GSM network of integrator 4 from the architecture's counts (``signoff run signoff/intcore.toml``, revision 6ad13db); without the second segment the GSM margin falls to 43.1 deg at fast_hot. The channel's GSM loops wait for the GSM signal path.
+   * - G3
+     - The I/Q gain match rests on the ratio of the few units in Rp and Rin1, so with single units about one pair in seven misses 0.1 dB.
+     - major
+     - Rp and Rin1 in groups of four units, with the matched I/Q pair.
+     - The pair's gain match with 8 samples at every corner.
+     - Open: the I/Q pair is not built.
+   * - G4
+     - The GSM mode adds runs to a sign-off that was already over its 60-minute budget, and a GSM tone deck copied from the WCDMA one (5 ns step cap over 280 us) would cost about 20 CPU minutes a corner.
+     - major
+     - The GSM response, noise and power come from the deck that already follows each calibration, and the GSM tone from the same calibration as the WCDMA tone, with its step limit set by its own tone (400 points a period).
+     - The wall time of the whole ``.ci/run``, recorded in the README.
+     - Open: the whole ``.ci/run`` of revision 42fda15 took 64.7 minutes on 8 cores, over the 60-minute budget, without the GSM strings in the channel. Its runs add up to 476 minutes, and the GSM loops doubled the stability bench (21.5 minutes at ss_rc_low).
+   * - G5
+     - In WCDMA each shorted GSM segment's substrate capacitance sits on its integrator's virtual ground and lifts the corner through the OTA's finite bandwidth, which the replica does not see.
+     - minor
+     - The segments' capacitance, the switches' on-resistance (1.20% of each resistor, the replica's own fraction) and the added banks' plates are in the sizing script's trim; the unit is 4.960 um long and R_rep 7 1/12 units, so the channel sits at 2.0 MHz at code 12 with the switches in place.
+     - Every WCDMA row at every corner and sample with the mode switches in place.
+     - Open with the GSM signal path. Its first cut needed R_rep of 7 1/12 units and a unit of 4.960 um to keep code 12 at 2.0 MHz.
+   * - G6
+     - The GSM strings add about 2,400 units a channel, each two resistors, two capacitors and a node, to every deck in both modes.
+     - minor
+     - Counted in the sign-off time. One slow_cold calibration was timed before and after the strings went in.
+     - The wall time of the whole ``.ci/run``.
+     - Measured on the first cut of the GSM signal path: one slow_cold calibration's transient took 542.7 s against 358.8 s, with 22,800 against 22,863 time points (``signoff sim signoff/lakro.toml cal --corner slow_cold --samples 0 -j 1``, beside other simulations). Not in the channel yet.
+   * - C1
+     - The latch's 3 sigma offset is 21.7 mV against the 5 mV target, so the two passes' results split by up to 8 code steps at fast_hot and the bias of their mean reaches 0.39 step at code 24.
+     - major
+     - Size the latch for the offset (aim 8 mV at 3 sigma).
+     - The comparator deck's offset over 16 samples at tt.
+     - Open: the latch is not resized, 21.7 mV (revision 6ca8b4b, pending item ``comparator_offset``).
+   * - C2
+     - The OTA's 1/f corner is 161 kHz against 30 kHz, from the first-stage loads at L = 1 um.
+     - minor
+     - Loads at L = 3 um at the same gm/ID, with the next redraw.
+     - ``ota_noise`` on the drawn core, and the channel's noise rows.
+     - Open: the core was redrawn for the mode without longer loads, 6.39 nV/rtHz and 161 kHz (revision 9296d5b, pending item ``ota_noise``).
+   * - C3
+     - The calibrated trip sits below the ideal code at slow_cold and above it at fast_hot, about 0.9 step apart, so a slow_cold part near a half step lands close to 3% off.
+     - minor
+     - Split the drift by trials, then fix its largest part.
+     - The trip minus the ideal code at the three corners, and the trials in the tracking document.
+     - Open: the trip sits -0.27 step from the ideal code at slow_cold and +0.63 at fast_hot (run of 7f5fa64). The OTA's unity frequency doubled, the replica's series switches four times wider and the pole's fixed capacitance matched each moved the drift by at most 0.05 step, and the filter's corner, not the replica, departs most from R C (tracking document). The OTA's DC gain is the next candidate.
+   * - C4
+     - The README's results and the datasheet's characteristics came from two runs three revisions apart, and half of the README was the history of the sign-off time.
+     - minor
+     - Both tables are written from one run's folders (``doc/results.py`` and ``doc/characteristics.py``), the README is a user guide, and the history has a document of its own.
+     - The run named by both tables.
+     - Met: the README's results and the datasheet's characteristics both come from the ``.ci/run`` of revision 42fda15, and ``make iip3`` on a fresh clone of the same revision.
+   * - V1
+     - The resistor-scale runs scaled only the body's sheet resistance, so "0.8 and 1.2" were 0.831 and 1.169 of each unit.
+     - major
+     - Body and head scale together, and the bench measures one unit and stops beyond 0.5%.
+     - ``corner_rscale`` at tt, with ``rscale_measured`` printed.
+     - Met: codes 22 and 5, 1.983 and 2.020 MHz at tt, with one unit scaled by 0.8000 and 1.2000 (``.ci/run`` of revision 42fda15).
+   * - V2
+     - The drawn core's own bench sank an ideal 10 uA at every corner, while the bias block gives 6.87 to 13.78 uA.
+     - major
+     - The core bench takes integrator 4's line of the bias block, in both modes.
+     - ``core_phase_margin`` at every corner.
+     - Met: 56.88 deg at fast_hot (code 31, gsm low), 57.75 deg in GSM, 60.95 and 59.95 deg at tt and 63.63 and 61.25 deg at slow_cold, on 14.19, 10.03 and 6.88 uA from the bias block's line (``signoff run signoff/intcore.toml``, revision 6ad13db).
+   * - V3
+     - The stability bench held code 12 and returned the output's common mode to an ideal 0.5 V.
+     - minor
+     - Codes 0 and 31 on the channel's own load (50 kohm differential, 1 pF a side).
+     - ``phase_margin_ota`` and ``phase_margin_cmfb`` at the code ends, every corner.
+     - Met: the least margins are 64.6, 72.6 and 58.8 deg (differential) and 63.0, 65.9 and 62.0 deg (common mode) at tt, slow_cold and fast_hot, at the code ends on the channel's own load (``.ci/run`` of revision 42fda15).
+   * - V4
+     - R10 was closed on the nominal runs, but fast_hot sample 1 decides with 42.8 mV of headroom on the replica's output NMOS.
+     - minor
+     - None: on that sample's static transfer the headroom's own error moves the code by about 0.01 step (revision 2d595f2). A row holds the headroom at 30 mV, where that error reaches 0.05 step.
+     - Row ``replica_headroom`` over every corner and sample.
+     - Met: the least headroom over the corners and samples is 45.9 mV at fast_hot (``.ci/run`` of revision 42fda15), over the row's 30 mV.
+   * - V5
+     - The input pole's grounded banks put the metal3 plate of up to 708 units a side, about 0.8 pF that no deck held, on the pole node.
+     - minor
+     - The pole bank (``lakro_polebank``) turns its plates to the ground side, and the deck carries 1.2 fF a unit on the node where each plate now sits. Only the off units still load the pole (about 0.27 pF at code 12), which the trim takes in.
+     - The corner after calibration with the plate capacitance in the deck.
+     - Open: the pole bank with its plates on the ground side came with the GSM signal path and is not in the channel (pending item ``pole_plate``).
 
 The resistor noise of the planned impedance level was about 90 uVrms, not 80. Integrator 1 now peaks at 0.56 of the output, which lifts the passband gain to +4.6 dB and brings the whole channel to 73.8 uVrms at tt.
 

@@ -68,49 +68,47 @@ Once done is high, use_ext high puts code_ext on every bank one clock edge later
 
 ## Results
 
-Every figure comes from the `.ci/run` of revision 7f5fa64 from a fresh clone with an empty HOME: `signoff run` on `signoff/lakro.toml` (SIGNOFF OPEN, only the pending rows open), `signoff/intcore.toml` and `signoff/crossed.toml` (both SIGNOFF PASS). The channel is simulated in ngspice with the kit's models, with all five integrator cores from their extracted layout (Magic, every capacitance kept, parallel fingers merged) and the other blocks from their schematic with estimated wire loads, and with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the logic rows from the search logic routed by OpenROAD. The last column says whether a limit is the specification's or the project's own.
+Every figure comes from the `.ci/run` of revision 42fda15 from a fresh clone with an empty HOME: `signoff run` on `signoff/lakro.toml` (only the pending rows open), `signoff/intcore.toml` and `signoff/crossed.toml`. The channel is simulated in ngspice with the kit's models, with all five integrator cores from their extracted layout (Magic, every capacitance kept, parallel fingers merged) and the other blocks from their schematic with estimated wire loads, and with the logic cosimulated through d_cosim and Verilator. The model rows come from the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and the logic rows from the search logic routed by OpenROAD. The last column says whether a limit is the specification's or the project's own. The WCDMA figures are taken with gsm low.
 
 <!-- results: written by doc/results.py from the values of the last signoff run, do not edit by hand -->
-| Figure | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|
-| -3 dB corner after calibration | 1.987 MHz | 1.998 MHz | 1.972 MHz | 1.90 to 2.10 MHz |
-| Corner over 8 mismatch samples | 1.983 to 1.991 MHz | 1.995 to 2.062 MHz | 1.969 to 1.975 MHz | 1.90 to 2.10 MHz |
-| Corner with every resistor scaled by 0.8 and 1.2 | 1.991 and 2.012 MHz |  |  | 1.90 to 2.10 MHz |
-| Corner with vref from 1 kohm | 1.987 MHz, code 12 |  |  | same code as at 100 ohm |
-| Code found (both passes' results) | 12 (47, 47) | 4 (14, 14) | 24 (95, 95) |  |
-| Trip minus ideal code | +0.22 step | -0.27 step | +0.63 step |  |
-| Cycles from reset release to done | 61 | 61 | 61 | 64 max |
-| Attenuation at 10 MHz | 71.3 dB | 71.6 dB | 71.3 dB | 55 dB min |
-| HD3, 500 kHz, 1 Vppd out | -82.3 dBc | -87.3 dBc | -71.0 dBc | -50 dBc max |
-| Input noise, 1 kHz to 2 MHz, .noise | 73.8 uVrms |  |  | 120 uVrms max |
-| Power while filtering, 1.8 V, 27 C | 6.77 mW |  |  | 9.5 mW max |
-| Least OTA phase margin, differential | 60.8 deg | 66.5 deg | 56.2 deg | 50 deg min |
-| Least OTA phase margin, common mode | 60.3 deg | 62.1 deg | 59.8 deg | 50 deg min |
-| Least OTA tail Vds - Vdsat | 578 mV | 287 mV | 838 mV | 50 mV min |
-| Bias settling after a supply ramp | 0.31 us | 0.68 us | 0.11 us | 20 us max |
-| Outputs latched after starting at VDD | 0 | 0 | 0 | 0 |
-| Replica OTA settling after cal_en | 4.5 cycles | 4.5 cycles | 5.1 cycles | 16 cycles max |
-| Replica drift, strobe to registering edge (worst of the samples too) | 0.004 mV | 0.004 mV | 0.036 mV | 0.1 mV max |
-| Plate step error, fractional trials (worst of the samples too) | 5.2% | 4.5% | 5.6% | 20% max |
-| Plate step error, held replica at codes 0, 12 and 31 | 4.6% | 4.0% | 5.4% | 8% max |
-| Comparator trip after a large previous input, against a small one, as the widest shift that the bisection allows (schematic) | 0.029 mV | 0.029 mV | 0.029 mV | 0.5 mV max |
-| Replica's lowest output at the strobes | 0.23 V | 0.24 V | 0.20 V |  |
-| Replica output NMOS Vds - Vdsat at the fractional trials | 129 mV | 169 mV | 79 mV |  |
-| Phase line edge (slowest) | 80 ps | 112 ps | 69 ps | 150 ps max |
-| Driver rise against fall delay | 25 ps | 32 ps | 32 ps | 50 ps max |
-| Phase line against its complement | 0.7 ps | 6.0 ps | 1.5 ps | 50 ps max |
-| Code line edge (slowest) | 0.39 ns | 0.58 ns | 0.33 ns | 1 ns max |
-| Plate select after the steering pair | 147 ps | 230 ps | 107 ps | 50 ps min |
-| Drawn core alone in integrator 4's place, least loop margin (`signoff/intcore.toml`) | 59.2 deg | 63.9 deg | 51.6 deg | 50 deg min |
-| Passband gain | +4.6 dB | +4.6 dB | +4.5 dB |  |
-| Model corner against the transistors, largest difference | 1.02% | 0.97% | 0.98% | 3% max |
-| Tuning range about code 12, smaller side (extracted bank) | 30.3% | 30.3% | 30.4% | 25% min |
-| Out-of-band IIP3 on the model (stretch) | 56.4 dBV | 49.8 dBV | 58.8 dBV | 25 dBV min |
-| Corner drift with the code from 27 C held at -40 and 85 C (stretch) | 2.94% (2.036 and 1.929 MHz) |  |  | 4% max |
-| Extracted capacitance on integrator 1's virtual ground | 234.7 fF | 234.7 fF | 234.7 fF | above 1 fF (drawn core in use) |
+| Figure | tt | slow_cold | fast_hot | Limit | Limit from |
+|---|---|---|---|---|---|
+| -3 dB corner after calibration (MHz) | 1.987 | 1.997 | 1.972 | 1.90 to 2.10 | specification |
+| Corner over 8 mismatch samples (MHz) | 1.985 to 1.991 | 1.994 to 2.003 | 1.932 to 1.976 | 1.90 to 2.10 | specification |
+| Corner with every resistor scaled by 0.8 and 1.2 (MHz) | 1.983 and 2.020 |  |  | 1.90 to 2.10 | specification |
+| Code found with vref from 1 kohm | 12 |  |  | 12, the code from 100 ohm | project |
+| Cycles from reset release to done | 61 | 61 | 61 | 64 max | specification |
+| Attenuation at 10 MHz (dB) | 71.4 | 71.7 | 71.3 | 55 min | specification |
+| HD3, 500 kHz, 1 Vppd out (dBc) | -82.3 | -87.3 | -71.0 | -50 max | specification |
+| Input noise, 1 kHz to 2 MHz, .noise (uVrms) | 73.8 |  |  | 120 max | specification |
+| Power while filtering, 1.8 V, 27 C (mW) | 6.76 |  |  | 9.5 max | specification |
+| Least OTA phase margin, differential (deg) | 64.6 | 72.6 | 58.8 | 50 min | specification |
+| Least OTA phase margin, common mode (deg) | 63.0 | 65.9 | 62.0 | 50 min | specification |
+| Drawn core alone, least loop margin (deg) | 60.0 | 61.2 | 56.9 | 50 min | specification |
+| Bias settling after a supply ramp (us) | 0.30 | 0.66 | 0.12 | 20 max | specification |
+| Model corner against the transistors (%) | 1.01 | 0.95 | 0.98 | 3 max | specification |
+| Tuning range about code 12, smaller side (%) | 30.3 | 30.3 | 30.4 | 25 min | specification |
+| Out-of-band IIP3 on the model (stretch) (dBV) | 56.3 | 49.7 | 58.8 | 25 min | specification |
+| Corner drift, code from 27 C held (stretch) (%) | 2.94 |  |  | 4 max | specification |
+| Logic bench, failed checks | 0 |  |  | 0 | specification |
+| Routed logic, setup slack (ns) | 3.65 |  |  | 0 min | specification |
+| Routed logic, hold slack (ns) | 0.094 |  |  | 0 min | specification |
+| Least OTA tail Vds - Vdsat (mV) | 579 | 287 | 838 | 50 min | project |
+| Outputs latched after starting at VDD | 0 | 0 | 0 | 0 | project |
+| Replica OTA settling after cal_en (cycles) | 4.5 | 4.3 | 4.8 | 16 max | project |
+| Replica drift, strobe to registering edge (mV) | 0.003 | 0.002 | 0.016 | 0.1 max | project |
+| Plate step error, fractional trials (%) | 4.7 | 3.9 | 5.0 | 20 max | project |
+| Plate step error, held replica (%) | 4.6 | 4.0 | 5.4 | 8 max | project |
+| Comparator trip after a large input (mV) | 0.029 | 0.029 | 0.029 | 0.5 max | project |
+| Phase line edge, slowest (ps) | 80 | 112 | 69 | 150 max | project |
+| Driver rise against fall delay (ps) | 24 | 31 | 32 | 50 max | project |
+| Code line edge, slowest (ns) | 0.39 | 0.58 | 0.33 | 1 max | project |
+| Logic, worst step with 3 sigma offsets (steps) | 0.62 |  |  | 0.81 max | project |
+| Extracted capacitance on integrator 1's virtual ground (fF) | 234.4 | 234.4 | 234.4 | 1 min | project |
+| Replica output Vds - Vdsat at the decisions, every sample (mV) | 115.9 to 138.5 | 153.4 to 177.1 | 45.9 to 85.7 | 30 min | project |
 <!-- end of results -->
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power includes the 60 uW drawn from vref, and at fast_hot the channel draws 10.8 mW, because the bias follows 1/R. Over the corners and mismatch samples the calibrated corner spans 1.969 to 2.062 MHz (-1.6% to +3.1%). The replica and the filter drift apart by about 0.9 code step from slow_cold to fast_hot, so three slow_cold samples whose needed code lies near 3.9 take code 3.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Noise is the .noise estimate of the filtering state, because ngspice's devices are silent in transient. The power includes the 60 uW drawn from vref, and at fast_hot the channel draws 10.8 mW, because the bias follows 1/R. Over the corners and mismatch samples the calibrated corner spans 1.932 to 2.003 MHz (-3.4% to +0.2%). The replica and the filter drift apart by about 0.9 code step from slow_cold to fast_hot (the trip sits -0.26 step from the ideal code at slow_cold and +0.63 step at fast_hot), so a part whose needed code lies near a half step can land close to 3% off. `make iip3` on the same revision gives 56.3 dBV on the model and 53.4 dBV on the transistors at tt, 2.9 dB apart.
 
 ![Calibrated response at the three corners](doc/response.png)
 
@@ -122,11 +120,11 @@ The search logic (`rtl/lakro_cal.sv`) has a self-checking bench, a reset test in
 
 ![Layout of the integrator core](doc/intcore_layout.png)
 
-The integrator core is 309.72 x 106.56 um (`make gds`, `make extract`). Its input pair is a common centroid, its two banks are mirrored about the OTA's axis inside a ring of dummy units, and the output stage's drains come out as `drvp` and `drvn` so the stability bench can break each loop. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (without the antenna and density rules), LVS in netgen, and the core alone in integrator 4's place at codes 0, 12 and 31.
+The integrator core is 309.72 x 107.76 um (`make gds`, `make extract`). Its input pair is a common centroid, its two banks are mirrored about the OTA's axis inside a ring of dummy units, and the output stage's drains come out as `drvp` and `drvn` so the stability bench can break each loop. `signoff run signoff/intcore.toml` runs DRC in Magic and KLayout (without the antenna and density rules), LVS in netgen, and the core alone in integrator 4's place at codes 0, 12 and 31.
 
 ## Sign-off time
 
-The last `.ci/run`, of revision 7f5fa64 from a fresh clone with an empty HOME, took 44.0 minutes of wall time on 8 cores, over the aim of 30 minutes. The channel's benches summed to about 270 minutes of run time, 209 of them the 30 calibrations, so a machine with fewer cores takes longer in proportion. `make times` tabulates each bench's runs from the folders of the last whole sign-off. The history of the sign-off time, with the changes made to the calibration transient and the ones tried and not taken, is in `doc/signoff_history.md`.
+The last `.ci/run`, of revision 42fda15 from a fresh clone with an empty HOME, took 64.7 minutes of wall time on 8 cores (3,885 s, with `make iip3` running beside it for its first 12 minutes), over the aim of 30 minutes and the budget of 60. The channel's spec check took 55.6 minutes and its four faults 7.4 minutes, while the crossed-corner and core configurations ran beside it on one more process. Every bench run of that sign-off adds up to 476 minutes (`make times`), 315 of them the 30 calibrations, so a machine with 2 cores would need about four hours, beyond CI's two. The GSM runs in the stability bench doubled its time (9.7 minutes at slow_cold, 21.5 minutes at the crossed corner ss_rc_low). The history of the sign-off time, with the changes made to the calibration transient and the ones tried and not taken, is in `doc/signoff_history.md`.
 
 ## Open items
 

@@ -80,30 +80,30 @@ During a calibration the banks always follow the search, whatever use_ext says, 
 
 ## Electrical characteristics
 
-The table gives the least, the typical (tt) and the largest figure over the three corners, and over the mismatch samples where the conditions say so. Run CI is the `.ci/run` of revision 7262835 from a fresh clone, whose `signoff run` simulated every figure in ngspice with the kit's models. Run iip3 is `make iip3` at revision a0c5c9c, whose circuits, model and benches are those of 7262835. The Netlist column says what was simulated. "extracted" is the whole channel with all five integrator cores from their extracted layout (Magic, parasitic capacitance, parallel fingers merged) and the other blocks from their schematic with estimated wire loads. "model" is the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and "routed" the search logic's routed netlist in OpenROAD. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+The table gives the least, the typical (tt) and the largest figure over the three corners, and over the mismatch samples where the conditions say so. Run CI is the `.ci/run` of revision 42fda15 from a fresh clone with an empty HOME, whose `signoff run` simulated every figure in ngspice with the kit's models, with gsm low. Run iip3 is `make iip3` on a fresh clone of the same revision. The Netlist column says what was simulated. "extracted" is the whole channel with all five integrator cores from their extracted layout (Magic, parasitic capacitance, parallel fingers merged) and the other blocks from their schematic with estimated wire loads. "model" is the Verilog-A model with its parameters from block simulations of the extracted core at the same corner, and "routed" the search logic's routed netlist in OpenROAD. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 <!-- characteristics: written by doc/characteristics.py from the run folders, do not edit by hand -->
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| -3 dB corner after calibration | tt, slow_cold, fast_hot | 1.972 | 1.987 | 1.998 | MHz | extracted | CI |
-| -3 dB corner after calibration | 8 mismatch samples at each corner | 1.968 |  | 2.002 | MHz | extracted | CI |
-| -3 dB corner after calibration | tt, every res_high_po scaled by 0.8 and 1.2 | 1.991 |  | 2.012 | MHz | extracted | CI |
+| -3 dB corner after calibration | tt, slow_cold, fast_hot | 1.972 | 1.987 | 1.997 | MHz | extracted | CI |
+| -3 dB corner after calibration | 8 mismatch samples at each corner | 1.932 |  | 2.003 | MHz | extracted | CI |
+| -3 dB corner after calibration | tt, every res_high_po scaled by 0.8 and 1.2 | 1.983 |  | 2.020 | MHz | extracted | CI |
 | Code found | tt, slow_cold, fast_hot | 4 | 12 | 24 |  | extracted | CI |
 | Calibration time | rising clk edges from rst_n release to done |  | 61 | 61 | cycles | extracted | CI |
 | Passband gain | 1 kHz | 4.5 | 4.6 | 4.6 | dB | extracted | CI |
-| Attenuation at 10 MHz | below the passband | 71.3 | 71.3 | 71.6 | dB | extracted | CI |
+| Attenuation at 10 MHz | below the passband | 71.3 | 71.4 | 71.7 | dB | extracted | CI |
 | Third harmonic | 500 kHz tone at 1 Vppd output | -87.3 | -82.3 | -71.0 | dBc | extracted | CI |
 | Input-referred noise | 1 kHz to 2 MHz, tt, .noise estimate |  | 73.8 |  | uVrms | extracted | CI |
-| Supply power while filtering | vdd and vref, after calibration | 4.03 | 6.77 | 10.77 | mW | extracted | CI |
-| OTA phase margin, differential | least of the five OTAs in place | 56.2 | 60.8 | 66.5 | deg | extracted | CI |
-| OTA phase margin, common mode | least of the five OTAs in place | 59.8 | 60.3 | 62.1 | deg | extracted | CI |
-| Core phase margin | drawn core alone with integrator 4's load | 51.6 | 59.2 | 63.9 | deg | extracted | CI |
-| Bias settling | after a fast or slow supply ramp | 0.11 | 0.31 | 0.68 | us | extracted | CI |
+| Supply power while filtering | vdd and vref, after calibration | 4.02 | 6.76 | 10.77 | mW | extracted | CI |
+| OTA phase margin, differential | least of the five OTAs in place | 58.8 | 64.6 | 72.6 | deg | extracted | CI |
+| OTA phase margin, common mode | least of the five OTAs in place | 62.0 | 63.0 | 65.9 | deg | extracted | CI |
+| Core phase margin | drawn core alone with integrator 4's load, gsm low and high | 56.9 | 60.0 | 61.2 | deg | extracted | CI |
+| Bias settling | after a fast or slow supply ramp | 0.12 | 0.30 | 0.66 | us | extracted | CI |
 | -3 dB corner, code held from 27 C | tt at -40 C and 85 C | 1.929 | 1.987 | 2.036 | MHz | extracted | CI |
-| Model corner against the transistors | codes 0, 12, 31 and the code nearest 2.0 MHz | 0.97 | 1.02 | 1.02 | % | model and extracted | CI |
+| Model corner against the transistors | codes 0, 12, 31 and the code nearest 2.0 MHz | 0.95 | 1.01 | 1.01 | % | model and extracted | CI |
 | Tuning range | smaller side of the RC range of codes 0 to 31 about code 12 | 30.3 | 30.3 | 30.4 | % | extracted | CI |
-| Out-of-band IIP3 | equal tones at 10 and 20.2 MHz, product at 200 kHz | 49.8 | 56.4 | 58.8 | dBV | model | CI |
-| Out-of-band IIP3 | as above, tt, code 12 |  | 53.5 |  | dBV | extracted | iip3 |
+| Out-of-band IIP3 | equal tones at 10 and 20.2 MHz, product at 200 kHz | 49.7 | 56.3 | 58.8 | dBV | model | CI |
+| Out-of-band IIP3 | as above, tt, code 12 |  | 53.4 |  | dBV | extracted | iip3 |
 | Search logic setup slack | routed, slow and fast, 5% derate |  | 3.65 |  | ns | routed | CI |
 | Search logic hold slack | routed, slow and fast, 5% derate |  | 0.094 |  | ns | routed | CI |
 <!-- end of characteristics -->
@@ -126,7 +126,7 @@ The output spectrum with a 500 kHz tone at 1 Vppd after calibration at tt, from 
 
 ![Layout of the integrator core](intcore_layout.png)
 
-The drawn integrator core (309.72 x 106.56 um): the OTA in the middle, its two capacitor banks mirrored about its axis, each with a ring of dummy units.
+The drawn integrator core (309.72 x 107.76 um): the OTA in the middle, its two capacitor banks mirrored about its axis, each with a ring of dummy units.
 
 ![Routed search logic](logic_routed.png)
 
