@@ -330,7 +330,7 @@ noise v(outp,outn) vin dec 40 1k 2meg
 setplot noise2
 print inoise_total
 
-* Switch to the GSM bandwidth with the same code
+* Raise the mode pin, same code
 alter vgsm dc = {vdd}
 op
 ac dec 40 1k 3meg

@@ -21,7 +21,7 @@ SETTLE_WINDOW = 20e-6
 CAL_DELAY = 14e-6
 CAL_WINDOW = 3e-6
 LATCH_HOLD = 2e-6
-# Recovery window of each mode, the GSM integrators being twenty times slower at a quarter current
+# Recovery window of each mode
 LATCH_WINDOW = {"latch": 10e-6, "latch_gsm": 40e-6}
 
 # Filtering state at code 12 (01100) with the replica in reset

@@ -108,6 +108,6 @@ xplate5 l_plate5 plate5 plate5b vdd vss lakro_drivers_select
 xplate6 l_plate6 plate6 plate6b vdd vss lakro_drivers_select
 
 * mode lines, static
-xgsm l_gsm gsm gsmb vdd vss lakro_drivers_pair drive=2 $ every mode switch gate, about 0.2 pF a line
+xgsm l_gsm gsm gsmb vdd vss lakro_drivers_pair drive=2 $ mode switches of the bias and every core
 
 .ends lakro_drivers

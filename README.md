@@ -58,7 +58,7 @@ Three targets are not part of CI, and their last results are recorded in the doc
 
 ## Calibration
 
-Release rst_n once the bias has settled (0.68 us after the supply ramp at slow_cold), and keep the clock running. The logic waits 16 cycles for the replica OTA and then runs two passes of 7 trials. In each trial the trial code goes to every bank, the replica integrates vref through R_rep for exactly one clock period, and the latch decides on the falling edge in the middle of the hold cycle. Five trials find the whole code and two fractional trials, which inject a half and then a quarter or three quarters of a step of charge, give each pass a 7-bit result. The second pass swaps the replica input, the thresholds and the plate step, so offsets enter the two passes with opposite signs, and the code is min((S + 4) >> 3, 31) of the sum S of both results. done rises on the 61st rising edge after the release (2.35 us), cal_en falls, the replica stops, and every bank holds the code until the next reset. While rst_n is low, done is low and the banks hold code 12, the nominal, so an uncalibrated channel sits near its typical corner.
+Release rst_n once the bias has settled (0.66 us after the supply ramp at slow_cold, extracted cores, `.ci/run` of revision 42fda15), and keep the clock running. The logic waits 16 cycles for the replica OTA and then runs two passes of 7 trials. In each trial the trial code goes to every bank, the replica integrates vref through R_rep for exactly one clock period, and the latch decides on the falling edge in the middle of the hold cycle. Five trials find the whole code and two fractional trials, which inject a half and then a quarter or three quarters of a step of charge, give each pass a 7-bit result. The second pass swaps the replica input, the thresholds and the plate step, so offsets enter the two passes with opposite signs, and the code is min((S + 4) >> 3, 31) of the sum S of both results. done rises on the 61st rising edge after the release (2.35 us), cal_en falls, the replica stops, and every bank holds the code until the next reset. While rst_n is low, done is low and the banks hold code 12, the nominal, so an uncalibrated channel sits near its typical corner.
 
 ## Modes
 
@@ -128,7 +128,7 @@ The last `.ci/run`, of revision 42fda15 from a fresh clone with an empty HOME, t
 
 ## Open items
 
-Items that are not met are listed in `signoff/pending`, which CI prints. Of the specification's rows only `logic_offset` is open. It carries the records of its three attempts as `out_of_reach`, because no search of this kind meets a half-step bound with any nonzero comparator offset (design review, finding F2), and it stays printed as unmet with its best figure (2 of 808 cases, 0.508 step). `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground, which the schematic does not have. The latch's offset (21.7 mV at 3 sigma against its 5 mV target) and the OTA's noise (6.39 nV/rtHz white, 161 kHz 1/f corner, against 5 nV/rtHz and 30 kHz) miss their design targets, and the channel still meets its rows. The GSM bandwidth is open: its OTA bias, nulling segments, mode driver and benches are in place, while its resistor segments and added banks are not in the channel yet, so its rows are listed and not written. The replica and the filter drift apart by about 0.9 code step from slow_cold to fast_hot, and `doc/tracking.md` gives the trials that split that drift.
+Items that are not met are listed in `signoff/pending`, which CI prints. Of the specification's rows only `logic_offset` is open. It carries the records of its three attempts as `out_of_reach`, because no search of this kind meets a half-step bound with any nonzero comparator offset (design review, finding F2), and it stays printed as unmet with its best figure (2 of 808 cases, 0.508 step, logic bench in the `.ci/run` of revision 42fda15). `signoff` labels every channel figure "schematic", although the integrator cores come from their extraction. The row `drawn_core` stands in for the label: it holds the extracted capacitance on integrator 1's virtual ground, which the schematic does not have. The latch's offset (21.7 mV at 3 sigma against its 5 mV target, comparator schematic, revision 6ca8b4b) and the OTA's noise (6.39 nV/rtHz white, 161 kHz 1/f corner, against 5 nV/rtHz and 30 kHz, drawn core's extraction, revision 9296d5b, before the core was redrawn for the mode) miss their design targets, and the channel still meets its rows. The GSM bandwidth is open: its OTA bias, nulling segments, mode driver and benches are in place, while its resistor segments and added banks are not in the channel yet, so its rows are listed and not written. The replica and the filter drift apart by about 0.9 code step from slow_cold to fast_hot, and `doc/tracking.md` gives the trials that split that drift.
 
 ## Layout of the repository
 

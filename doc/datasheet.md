@@ -60,7 +60,7 @@ Corners simulated: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, res_high_po a
 
 ## Calibration
 
-Release rst_n only after the bias has settled (worst 0.68 us after the supply ramp in the run below). The release starts the search, and the clock must run throughout. Every edge below is a rising edge of clk counted from the release.
+Release rst_n only after the bias has settled (worst 0.66 us after the supply ramp in the run below). The release starts the search, and the clock must run throughout. Every edge below is a rising edge of clk counted from the release.
 
 | Rising edge | Event |
 |---|---|
