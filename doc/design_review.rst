@@ -89,7 +89,7 @@ The plan was reviewed against the specification before the design started, and a
      - Fractional trials added to a trip that still sits half a step above the target round twice (fast_hot, needed 24.3, gives code 25 and 1.3% low).
      - major
      - The trip sits at the target, and code = min((S + 4) >> 3, 31) with S the sum of both passes' results 4n + f (first built with S + 5, see F1). R_rep was then set on the drawn core to balance the trip error of slow_cold and fast_hot (7 units).
-     - Logic bench over RC 0.72 to 1.35 with the measured 3 sigma offsets of both signs, cal at every corner.
+     - Logic bench over RC 0.72 to 1.35 with the input pair's 3 sigma offset (13.3 mV) of both signs, cal at every corner.
      - Met at the corners: trip minus ideal code +0.20 (tt), -0.27 (slow_cold) and +0.65 (fast_hot) step, codes 12, 4 and 24 (revision 7262835). The bench's worst case is in F1.
    * - R5
      - A fractional shift taken at code 12 is 0.71 of its size at code 0 and 1.47 at code 31, and at code 28 fraction 00 never occurs.

@@ -1,6 +1,6 @@
 # LAKRO
 
-LAKRO is the channel-select filter of one baseband channel of a direct-conversion WCDMA receiver on SKY130. It is a fifth-order Butterworth low-pass with a 2.0 MHz corner that trims its own RC time constant each time its reset is released, so the corner holds within 5% over process, 1.62 to 1.98 V and -40 to 85 C without a factory table.
+LAKRO is the channel-select filter of one baseband channel of a direct-conversion WCDMA receiver on SKY130. It is a fifth-order Butterworth low-pass with a 2.0 MHz corner that trims its own RC time constant each time its reset is released, so the corner lands within 5% of 2.0 MHz at any process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C at which it is calibrated, without a factory table.
 
 A passive real pole at the input is followed by a fourth-order opamp-RC leapfrog. A replica integrator, built from the same OTA, capacitor bank and resistor unit, integrates a fraction of vref for one period of the 26 MHz clock. A StrongARM latch compares its output with a threshold from the same ladder, and a search in SystemVerilog sets the one 5-bit code that every capacitor bank then holds.
 
@@ -58,7 +58,7 @@ Three targets are not part of CI, and their last results are recorded in the doc
 
 ## Calibration
 
-Release rst_n once the bias has settled (0.66 us after the supply ramp at slow_cold, extracted cores, `.ci/run` of revision 42fda15), and keep the clock running. The logic waits 16 cycles for the replica OTA and then runs two passes of 7 trials. In each trial the trial code goes to every bank, the replica integrates vref through R_rep for exactly one clock period, and the latch decides on the falling edge in the middle of the hold cycle. Five trials find the whole code and two fractional trials, which inject a half and then a quarter or three quarters of a step of charge, give each pass a 7-bit result. The second pass swaps the replica input, the thresholds and the plate step, so offsets enter the two passes with opposite signs, and the code is min((S + 4) >> 3, 31) of the sum S of both results. done rises on the 61st rising edge after the release (2.35 us), cal_en falls, the replica stops, and every bank holds the code until the next reset. While rst_n is low, done is low and the banks hold code 12, the nominal, so an uncalibrated channel sits near its typical corner.
+Release rst_n once the bias has settled (0.66 us after the supply ramp at slow_cold, extracted cores, `.ci/run` of revision 42fda15), and keep the clock running. The logic waits 16 cycles for the replica OTA and then runs two passes of 7 trials. In each trial the trial code goes to every bank, the replica integrates vref through R_rep for exactly one clock period, and the latch decides on the falling edge in the middle of the hold cycle. Five trials find the whole code and two fractional trials, which inject a half and then a quarter or three quarters of a step of charge, give each pass a 7-bit result. The second pass swaps the replica input, the thresholds and the plate step, so offsets enter the two passes with opposite signs, and the code is min((S + 4) >> 3, 31) of the sum S of both results. done rises on the 61st rising edge after the release (2.35 us), cal_en falls, the replica stops, and every bank holds the code until the next reset. The code is not updated while the filter runs, so the corner then follows res_high_po's temperature coefficient, and a code found near one end of the temperature range and held to the other leaves the 5% window at some corners. Release rst_n again after a large change of temperature. While rst_n is low, done is low and the banks hold code 12, the nominal, so an uncalibrated channel sits near its typical corner.
 
 ## Modes
 
@@ -103,7 +103,7 @@ Every figure comes from the `.ci/run` of revision 42fda15 from a fresh clone wit
 | Phase line edge, slowest (ps) | 80 | 112 | 69 | 150 max | project |
 | Driver rise against fall delay (ps) | 24 | 31 | 32 | 50 max | project |
 | Code line edge, slowest (ns) | 0.39 | 0.58 | 0.33 | 1 max | project |
-| Logic, worst step with 3 sigma offsets (steps) | 0.62 |  |  | 0.81 max | project |
+| Logic, worst step with the input pair's 3 sigma offset, 13.3 mV (steps) | 0.62 |  |  | 0.81 max | project |
 | Extracted capacitance on integrator 1's virtual ground (fF) | 234.4 | 234.4 | 234.4 | 1 min | project |
 | Replica output Vds - Vdsat at the decisions, every sample (mV) | 115.9 to 138.5 | 153.4 to 177.1 | 45.9 to 85.7 | 30 min | project |
 <!-- end of results -->

@@ -1,6 +1,6 @@
 # LAKRO datasheet
 
-LAKRO is the channel-select filter for one baseband channel (I or Q) of a direct-conversion WCDMA receiver on SKY130. You place it between the mixer's baseband output and the ADC driver. It is a fifth-order Butterworth low-pass filter with a 2.0 MHz corner, and it trims its own RC time constant each time you release its reset, so the corner holds within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C) without a factory table.
+LAKRO is the channel-select filter for one baseband channel (I or Q) of a direct-conversion WCDMA receiver on SKY130. You place it between the mixer's baseband output and the ADC driver. It is a fifth-order Butterworth low-pass filter with a 2.0 MHz corner, and it trims its own RC time constant each time you release its reset, so the corner lands within 5% of 2.0 MHz at any process, supply from 1.62 to 1.98 V and temperature from -40 to 85 C at which it is calibrated, without a factory table.
 
 The signal passes a passive real pole and then a fourth-order opamp-RC leapfrog of four integrators. A replica integrator, made of the same OTA, capacitor bank and resistor unit, integrates a fraction of vref for exactly one period of the 26 MHz clock. A StrongARM latch compares its output with a threshold taken from the same ladder, and a successive-approximation search sets one 5-bit code that every capacitor bank then holds. The calibration is ratiometric to vref, so the reference's own accuracy does not move the corner.
 
@@ -72,7 +72,7 @@ Release rst_n only after the bias has settled (worst 0.66 us after the supply ra
 | 41 to 61 | second pass with the replica input, the thresholds and the plate step swapped (chop) |
 | 61 | done rises, the code found (or code_ext) goes to every bank, cal_en falls and the replica stops |
 
-Each pass tries 5 whole-code bits, MSB first, and then two fractional trials that move the replica's output by a half and by a quarter or three quarters of a code step, so it gives a 7-bit result. The code is min((S + 4) >> 3, 31), where S is the sum of both passes' results, so offsets of the replica and the latch cancel to first order. The whole calibration takes 61 cycles (2.35 us at 26 MHz). While rst_n is low, done is low and the banks hold code 12, the nominal, so an uncalibrated channel sits near its typical corner. A later reset starts a new calibration.
+Each pass tries 5 whole-code bits, MSB first, and then two fractional trials that move the replica's output by a half and by a quarter or three quarters of a code step, so it gives a 7-bit result. The code is min((S + 4) >> 3, 31), where S is the sum of both passes' results, so offsets of the replica and the latch cancel to first order. The whole calibration takes 61 cycles (2.35 us at 26 MHz). While rst_n is low, done is low and the banks hold code 12, the nominal, so an uncalibrated channel sits near its typical corner. A later reset starts a new calibration. The code is not updated while the filter runs, so the corner then follows res_high_po's temperature coefficient, and a code found near one end of the temperature range and held to the other leaves the 5% window at some corners. Release rst_n again after a large change of temperature.
 
 ## External-code mode
 
@@ -138,7 +138,7 @@ The plots are drawn by `doc/plot_response.py`, `doc/plot_code_sweep.py`, `doc/pl
 
 The project's open items stand in `signoff/pending`. Those that matter to you are these.
 
-- With a comparator offset of a quarter or half a code step, 2 of the logic bench's 808 cases land more than half a step from the code needed (0.508 step at worst). Two passes whose thresholds are moved by the offset in opposite directions read their mean slightly high, and no search of this kind with a nonzero offset stays within half a step near every half code. Over the latch's measured 3 sigma offsets the code stays within 0.62 step of the one needed.
+- With a comparator offset of a quarter or half a code step, 2 of the logic bench's 808 cases land more than half a step from the code needed (0.508 step at worst). Two passes whose thresholds are moved by the offset in opposite directions read their mean slightly high, and no search of this kind with a nonzero offset stays within half a step near every half code. With the input pair's 3 sigma offset of 13.3 mV the code stays within 0.62 step of the one needed. With the latch's measured 21.7 mV it lands further off near some needed codes, beyond the 0.81 step of logic_worst_step.
 - The latch's 3 sigma offset is 21.7 mV at its gates against the 5 mV design target. It is three times the standard deviation of 16 mismatch samples at tt on the schematic (`signoff sim benches/crossed.toml cmp --corner tt --samples 16 -j 8`, revision 6ca8b4b, with the three-stage output inverters; 21.8 mV at revision 5f5c92a with one stage), where each sample's offset is a quarter of the sum of its two chop states' trip offsets at the replica. The samples range from -8.3 to +16.0 mV, and with 16 samples the 95% interval of the 3 sigma figure is 16 to 34 mV. By the kit's matching the input pair alone gives 13.3 mV, and the rest, most likely from the latch's cross-coupled devices, has not been traced. The chopped second pass cancels the offset to first order.
 - The OTA's input-referred white noise (6.39 nV/rtHz at 10 MHz) and 1/f corner (161 kHz, where the 1/f power equals the white power) miss their design targets of 5 nV/rtHz and 30 kHz. Both come from `.noise` on the drawn core's extraction at tt and code 12, biased by the bias generator's schematic, with the loop closed for DC only (`signoff sim benches/crossed.toml ota_noise --corner tt --samples 0` at revision 9296d5b, run by hand and not in CI). The channel meets its noise limit.
 - The mismatch of the comparator's two pairs of resistive sums is not cancelled by the chop (about 0.2% of RC at 3 sigma by hand) and has not been simulated on its own.
