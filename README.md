@@ -124,7 +124,7 @@ The integrator core is 309.72 x 107.76 um (`make gds`, `make extract`). Its inpu
 
 ## Sign-off time
 
-The last `.ci/run`, of revision 85cc0b3 from a fresh clone with an empty HOME, took 18.2 minutes of wall time on 8 cores (1,093 s, with no other simulation running beside it), within the budget of 60 minutes and over the aim of 30. The channel's spec check took 14.6 minutes and its four faults 2.8 minutes, while the crossed-corner and core configurations ran beside it on one more process. It gave every figure of the results table above as the run of 42fda15 did. Every bench run of that sign-off adds up to 125.7 minutes (`make times`), 82.9 of them the 30 calibrations, so a machine with 2 cores would need about an hour. The stability bench, with both modes' loops, took 1.9 minutes at slow_cold and 5.5 minutes at the crossed corner ss_rc_low. Run time moves with the machine's load: the run of 42fda15, with `make iip3` beside it for its first 12 minutes, took 64.7 minutes and 476 summed minutes. The history of the sign-off time, with the changes made to the calibration transient and the ones tried and not taken, is in `doc/signoff_history.md`.
+The last `.ci/run`, of revision 85cc0b3 from a fresh clone with an empty HOME, took 18.2 minutes of wall time on 8 cores (1,093 s, with no other simulation running beside it), within the budget of 60 minutes and over the aim of 30. The channel's spec check took 14.6 minutes and its four faults 2.8 minutes, while the crossed-corner and core configurations ran beside it on one more process. It gave every figure of the results table above as the run of 42fda15 did. Every bench run of that sign-off adds up to 125.7 minutes (`make times`), 82.9 of them the 30 calibrations, so a machine with 2 cores would need about an hour. The stability bench, with both modes' loops, took 1.9 minutes at slow_cold and 5.5 minutes at the crossed corner ss_rc_low. The history of the sign-off time, with the changes made to the calibration transient and the ones tried and not taken, is in `doc/signoff_history.md`.
 
 ## Open items
 

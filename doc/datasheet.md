@@ -138,7 +138,7 @@ The plots are drawn by `doc/plot_response.py`, `doc/plot_code_sweep.py`, `doc/pl
 
 The project's open items stand in `signoff/pending`. Those that matter to you are these.
 
-- With a comparator offset of a quarter or half a code step, 2 of the logic bench's 808 cases land more than half a step from the code needed (0.508 step at worst). Two passes whose thresholds are moved by the offset in opposite directions read their mean slightly high, and no search of this kind with a nonzero offset stays within half a step near every half code. With the input pair's 3 sigma offset of 13.3 mV the code stays within 0.62 step of the one needed. With the latch's measured 21.7 mV it lands further off near some needed codes, beyond the 0.81 step of logic_worst_step.
+- With a comparator offset of a quarter or half a code step, 2 of the logic bench's 808 cases land more than half a step from the code needed (0.508 step at worst; logic bench in Icarus on the RTL around a model of the replica and latch, `.ci/run` of revision 42fda15). Two passes whose thresholds are moved by the offset in opposite directions read their mean slightly high, and no search of this kind with a nonzero offset stays within half a step near every half code. With the input pair's 3 sigma offset of 13.3 mV the code stays within 0.62 step of the one needed (same bench and run). With the latch's measured 21.7 mV it lands further off near some needed codes, beyond the 0.81 step of logic_worst_step.
 - The latch's 3 sigma offset is 21.7 mV at its gates against the 5 mV design target. It is three times the standard deviation of 16 mismatch samples at tt on the schematic (`signoff sim benches/crossed.toml cmp --corner tt --samples 16 -j 8`, revision 6ca8b4b, with the three-stage output inverters; 21.8 mV at revision 5f5c92a with one stage), where each sample's offset is a quarter of the sum of its two chop states' trip offsets at the replica. The samples range from -8.3 to +16.0 mV, and with 16 samples the 95% interval of the 3 sigma figure is 16 to 34 mV. By the kit's matching the input pair alone gives 13.3 mV, and the rest, most likely from the latch's cross-coupled devices, has not been traced. The chopped second pass cancels the offset to first order.
 - The OTA's input-referred white noise (6.39 nV/rtHz at 10 MHz) and 1/f corner (161 kHz, where the 1/f power equals the white power) miss their design targets of 5 nV/rtHz and 30 kHz. Both come from `.noise` on the drawn core's extraction at tt and code 12, biased by the bias generator's schematic, with the loop closed for DC only (`signoff sim benches/crossed.toml ota_noise --corner tt --samples 0` at revision 9296d5b, run by hand and not in CI). The channel meets its noise limit.
 - The mismatch of the comparator's two pairs of resistive sums is not cancelled by the chop (about 0.2% of RC at 3 sigma by hand) and has not been simulated on its own.

@@ -39,6 +39,8 @@ The same benches ran four times from a fresh clone with an empty HOME, and every
 | 7f5fa64, on the CI machine | 40.3 min (2,420 s) | | |
 | 7f5fa64 | 44.0 min (2,642 s) | 36.1 min | 6.3 min |
 
+With the GSM benches in place the run time moved with the machine's load more than with the revision. The `.ci/run` of 42fda15, with `make iip3` beside it for its first 12 minutes, took 64.7 minutes (3,885 s), and its bench runs add up to 476 minutes. The runs of 85cc0b3 and 3523cc9, which change only documents and gave the same figures, took 18.2 minutes (1,093 s, 125.7 summed minutes) and 22.3 minutes (1,336 s) with no other simulation of this project beside them.
+
 Identical runs differ by up to a fifth in wall time, so the budget of 45 minutes has little margin. The channel's spec check is bound by the CPU, because its runs add up to about 270 minutes on 8 cores, and the calibrations are three quarters of that. The run of 84dd2aa, before the latch memory deck and the plate bench were made cheaper, took 58 minutes with the channel on 7 cores, and its faults stage took 11.7 minutes.
 
 The crossed-corner configuration runs on one core, and signoff writes the command files of both its runs when its spec check starts, so the second run's time includes the first. In the run of 7f5fa64 the stab run came first and took 2.3 minutes, so the cal run itself took 7.7 minutes of the 10.0 that the table gives. Its whole spec check took 10.0 minutes.
